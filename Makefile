@@ -1,0 +1,61 @@
+# Eismark build targets
+
+BUILD := build
+PYTHON := python3
+JOBS := 6
+
+GENERATED := cells/array.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramps tempflips remanence readwrite readpower leakage macro)
+
+.PHONY: all rtl generated check-generated check test logic flow fingerprint signoff clean
+
+all: rtl generated
+
+rtl: $(BUILD)/eismark_seq.vvp
+
+$(BUILD)/eismark_seq.vvp: rtl/eismark_seq.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ rtl/eismark_seq.sv
+
+# Typed-out netlists and decks are committed; this rewrites them from their scripts.
+generated:
+	$(PYTHON) cells/gen/array.py cells/array.spice
+	$(PYTHON) cells/gen/rowdec.py cells/rowdec.spice
+	$(PYTHON) benches/gen/decks.py
+
+# The committed typed-out files must be what their scripts write now.
+check-generated:
+	rm -rf $(BUILD)/regen && mkdir -p $(BUILD)/regen/cells $(BUILD)/regen/benches
+	$(PYTHON) cells/gen/array.py $(BUILD)/regen/cells/array.spice
+	$(PYTHON) cells/gen/rowdec.py $(BUILD)/regen/cells/rowdec.spice
+	$(PYTHON) benches/gen/decks.py $(BUILD)/regen/benches
+	diff -q $(BUILD)/regen/cells/array.spice cells/array.spice
+	diff -q $(BUILD)/regen/cells/rowdec.spice cells/rowdec.spice
+	for deck in ramps tempflips remanence readwrite readpower leakage macro; do \
+	    diff -q $(BUILD)/regen/benches/$$deck.sp benches/$$deck.sp || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: rtl check-generated test
+	signoff validate signoff/eismark.toml
+
+logic: rtl
+	$(PYTHON) benches/logic/run_logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# One fixed-seed die at typical: its 256-bit response and ones fraction.
+# signoff draws mismatch for two samples at least; sample 1 is the die shown.
+fingerprint: rtl
+	signoff sim signoff/eismark.toml macro --corner tt --samples 2
+	@cat $(BUILD)/signoff/eismark.sim.macro/spec/macro/tt_sample_1/response.txt
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)/eismark_seq.vvp $(BUILD)/logic $(BUILD)/flow $(BUILD)/regen

@@ -1,0 +1,146 @@
+"""Pieces shared by the generated core benches: the tester's pins and the cell names."""
+
+ROWS = 16
+COLUMNS = 16
+WORDS = 32
+BITS = 8
+PERIOD_NS = 20.0          # 50 MHz
+EDGE_NS = 0.1             # tester source edge, before the kit buffer
+Q_LOAD_FF = 10.0
+
+PINS_IN = ["CLK", "CEN", "CWE"] + [f"CA{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)]
+
+
+def cell_node(row: int, column: int, node: str = "q") -> str:
+    return f"xcore.xarr.xc{row}_{column}.{node}"
+
+
+def pull_up(row: int, column: int, side: str) -> str:
+    """The pull-up of the Q side (xl) or of the QB side (xr) of one cell."""
+    return f"@m.xcore.xarr.xc{row}_{column}.{side}.xp.msky130_fd_pr__pfet_01v8[delvto]"
+
+
+def word_cells(word: int):
+    """(row, column) of bit 0 to 7 of a word: A[4:1] is the row, A[0] the column of each pair."""
+    row = word >> 1
+    return [(row, 2 * bit + (word & 1)) for bit in range(BITS)]
+
+
+def pwl(points, name):
+    """A PWL source line from (time_ns, level) pairs, levels 0 or 1 in units of {vdd}."""
+    pairs = [f"{t:.3f}n " + ("{vdd}" if level else "0") for t, level in points]
+    lines = [f"V{name} {name}_T 0 PWL("]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def waveform(events, start_level=0):
+    """Turn a list of (time_ns, level) changes into PWL corners with EDGE_NS edges."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, new in sorted(events):
+        if new == level:
+            continue
+        points.append((time, level))
+        points.append((time + EDGE_NS, new))
+        level = new
+    return points
+
+
+def tester(events_by_pin, comment="pins from the tester, each through a kit buffer"):
+    """PWL sources behind sky130_fd_sc_hd__buf_2 drivers for every core input."""
+    lines = [f"* {comment}"]
+    for pin in PINS_IN:
+        events = events_by_pin.get(pin, [])
+        lines.append(pwl(waveform(events), pin))
+        lines.append(f"XT{pin} {pin}_T 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def core_instance():
+    pins = " ".join(PINS_IN) + " " + " ".join(f"CQ{i}" for i in range(BITS)) + " PORB RDY VDD 0"
+    lines = ["* core", ".include $ROOT/cells/eismark_core.spice", f"XCORE {pins} eismark_core", "", "* read data loads"]
+    for i in range(BITS):
+        lines.append(f"CL{i} CQ{i} 0 {Q_LOAD_FF:g}f")
+    return lines
+
+
+def supply(ramp_param="tramp", extra=""):
+    """Board supply: a PWL ramp through 1 ohm of board resistance."""
+    return [
+        "* board supply",
+        f"VSUP SUP 0 PWL(0 0 {{{ramp_param}}} {{vdd}}{extra})",
+        "RSUP SUP VDD 1",
+    ]
+
+
+def cycles(operations, start_ns):
+    """Tester events for a list of (op, word, data) cycles, op 'r' or 'w' or '-'.
+
+    Inputs change at the falling edge before their cycle, half a period ahead of the
+    rising edge that samples them.
+    """
+    events = {pin: [] for pin in PINS_IN}
+    for index, (op, word, data) in enumerate(operations):
+        rise = start_ns + index * PERIOD_NS
+        change = rise - PERIOD_NS / 2
+        events["CLK"].append((rise, 1))
+        events["CLK"].append((rise + PERIOD_NS / 2, 0))
+        events["CEN"].append((change, 0 if op == "-" else 1))
+        events["CWE"].append((change, 1 if op == "w" else 0))
+        for bit in range(5):
+            events[f"CA{bit}"].append((change, (word >> bit) & 1))
+        for bit in range(BITS):
+            events[f"D{bit}"].append((change, (data >> bit) & 1 if op == "w" else 0))
+    end = start_ns + len(operations) * PERIOD_NS
+    events["CEN"].append((end - PERIOD_NS / 2, 0))
+    events["CWE"].append((end - PERIOD_NS / 2, 0))
+    return events
+
+
+def save_cells(extra=()):
+    nodes = [f"v({cell_node(r, c, n)})" for r in range(ROWS) for c in range(COLUMNS) for n in ("q", "qb")]
+    nodes += list(extra)
+    lines = []
+    for start in range(0, len(nodes), 8):
+        lines.append(".save " + " ".join(nodes[start:start + 8]))
+    return lines
+
+
+def states_block(tag, sample_ns, path, start_level=0.05, after_ns=0):
+    """Control lines that write one power-up's cell states to a file.
+
+    Each line holds row, column, V(Q) and V(QB) at the sample time and the node split
+    V(Q) - V(QB) when VDDA first passes start_level after PORB has risen, that is when
+    the header starts. Only PORB rises later than after_ns count.
+    """
+    lines = [
+        f"meas tran tporb_{tag} when v(porb)=0.8 rise=1 td={after_ns}n",
+        f"meas tran tstart_{tag} when v(xcore.vdda)={start_level} rise=1 td=$&tporb_{tag}",
+        f"echo \"start $&tstart_{tag}\" > {path}",
+    ]
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            q, qb = cell_node(r, c, "q"), cell_node(r, c, "qb")
+            lines.append(f"meas tran q_{tag}_{r}_{c} find v({q}) at={sample_ns}n")
+            lines.append(f"meas tran qb_{tag}_{r}_{c} find v({qb}) at={sample_ns}n")
+            lines.append(f"meas tran sq_{tag}_{r}_{c} find v({q}) at=$&tstart_{tag}")
+            lines.append(f"meas tran sqb_{tag}_{r}_{c} find v({qb}) at=$&tstart_{tag}")
+            lines.append(f"let s_{tag}_{r}_{c} = sq_{tag}_{r}_{c} - sqb_{tag}_{r}_{c}")
+            lines.append(
+                f"echo \"cell {r} {c} $&q_{tag}_{r}_{c} $&qb_{tag}_{r}_{c} $&s_{tag}_{r}_{c}\" >> {path}"
+            )
+    return lines
+
+
+def thresholds_block(path):
+    """Control lines that write each cell's pull-up threshold shifts (Q side, QB side)."""
+    lines = []
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            lines.append(f"let vtl = {pull_up(r, c, 'xl')}")
+            lines.append(f"let vtr = {pull_up(r, c, 'xr')}")
+            lines.append(f"echo \"cell {r} {c} $&vtl $&vtr\" >> {path}")
+    return lines

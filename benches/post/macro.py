@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Errors and ones fraction of the whole-macro bench benches/macro.sp.
+
+The response is sampled in the middle of each clock cycle, and each bit is held
+against the state of the cell that it names. The writes and reads after READY are
+held against the data written. A copy of the response goes to response.txt.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "gen"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import common  # noqa: E402
+import decks  # noqa: E402
+import states  # noqa: E402
+
+COLUMNS = ["vdd", "clk", "resp", "resp_valid", "ready"] + [f"cq{i}" for i in range(common.BITS)]
+RESPONSE_BITS = common.WORDS * common.BITS
+
+
+class MacroError(ValueError):
+    pass
+
+
+def read_waveforms(path: Path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MacroError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
+        raise MacroError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
+    if not np.all(np.isfinite(data)):
+        raise MacroError(f"{path}: a value is not finite")
+    time = data[:, 0] * 1e9
+    if np.any(np.diff(time) <= 0):
+        raise MacroError(f"{path}: time does not rise")
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+
+
+def expected_response(bits):
+    """Response bit k is bit k mod 8 of word k div 8, read from the cell states."""
+    response = []
+    for word in range(common.WORDS):
+        for row, column in common.word_cells(word):
+            response.append(bits[(row, column)])
+    return response
+
+
+def rising_edges(time, clock, threshold):
+    above = clock > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return np.array([np.interp(threshold, clock[i:i + 2], time[i:i + 2]) for i in index])
+
+
+def level(time, signal, at, threshold):
+    return int(float(np.interp(at, time, signal)) > threshold)
+
+
+def evaluate(time, waves, bits, user_ns, user_operations, period_ns):
+    half = float(np.median(waves["vdd"])) / 2
+    edges = rising_edges(time, waves["clk"], half)
+    if len(edges) == 0:
+        raise MacroError("the clock never rose")
+    readout = [edge for edge in edges if edge < user_ns - period_ns / 2]
+    response = []
+    for edge in readout:
+        middle = edge + period_ns / 2
+        if level(time, waves["resp_valid"], middle, half):
+            response.append(level(time, waves["resp"], middle, half))
+    expected = expected_response(bits)
+    response_errors = sum(1 for seen, want in zip(response, expected) if seen != want)
+    length_errors = abs(len(response) - RESPONSE_BITS)
+    ready_errors = 1 - level(time, waves["ready"], user_ns - period_ns, half)
+    access_errors = 0
+    for index, (op, word, data) in enumerate(user_operations):
+        if op != "r":
+            continue
+        sample = user_ns + (index + 1) * period_ns - 0.5
+        for bit in range(common.BITS):
+            if level(time, waves[f"cq{bit}"], sample, half) != (data >> bit) & 1:
+                access_errors += 1
+    ones = 100.0 * sum(response) / len(response) if response else float("nan")
+    return {
+        "errors": response_errors + length_errors + ready_errors + access_errors,
+        "response_errors": response_errors,
+        "response_bits": len(response),
+        "access_errors": access_errors,
+        "ones_pct": ones,
+    }, response
+
+
+def fingerprint_text(response):
+    """The response as bits, as hex words (word 0 first, bit 7 leftmost) and its ones fraction."""
+    bits = "".join(str(bit) for bit in response)
+    words = [response[k:k + common.BITS] for k in range(0, len(response), common.BITS)]
+    hex_words = " ".join(f"{sum(bit << i for i, bit in enumerate(word)):02x}" for word in words)
+    ones = 100.0 * sum(response) / len(response) if response else float("nan")
+    return (
+        f"response bits, word 0 bit 0 first: {bits}\n"
+        f"response words, hex, word 0 first: {hex_words}\n"
+        f"ones: {sum(response)} of {len(response)} ({ones:.1f} %)\n"
+    )
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        _, cells = states.read_states(folder / "macro_states.txt")
+        bits, unresolved = states.values(cells)
+        time, waves = read_waveforms(folder / "macro.txt")
+        figures, response = evaluate(time, waves, bits, decks.USER_NS, decks.USER_OPERATIONS, common.PERIOD_NS)
+    except (OSError, states.StatesError, MacroError) as error:
+        print(f"macro: {error}", file=sys.stderr)
+        return 1
+    figures["unresolved"] = unresolved
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"macro: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    (folder / "response.txt").write_text(fingerprint_text(response))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Bit errors, clock-to-data access time and unselected wordline level of benches/readwrite.sp."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "gen"))
+
+import common  # noqa: E402
+import decks  # noqa: E402
+
+COLUMNS = ["vdd", "clk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
+SETTLE_NS = 0.2   # read data is sampled this long before the next rising edge
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_waveforms(path: Path):
+    """wrdata columns: time and value for each saved vector, in the order of COLUMNS."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
+        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    time = data[:, 0] * 1e9
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not rise")
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+
+
+def rising_edges(time, clock, threshold):
+    above = clock > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return [np.interp(threshold, clock[i:i + 2], time[i:i + 2]) for i in index]
+
+
+def last_crossing(time, signal, threshold, start, stop):
+    """Time of the last crossing of threshold in [start, stop], or None."""
+    mask = (time >= start) & (time <= stop)
+    index = np.nonzero(mask)[0]
+    if len(index) < 2:
+        return None
+    window = signal[index] > threshold
+    changes = np.nonzero(window[:-1] != window[1:])[0]
+    if len(changes) == 0:
+        return None
+    i = index[changes[-1]]
+    return float(np.interp(threshold, sorted(signal[i:i + 2]), time[i:i + 2] if signal[i] < signal[i + 1] else time[i:i + 2][::-1]))
+
+
+def evaluate(time, waves, operations, period_ns):
+    vdd = float(np.median(waves["vdd"]))
+    half = vdd / 2
+    edges = rising_edges(time, waves["clk"], half)
+    if len(edges) < len(operations):
+        raise WaveformError(f"{len(edges)} clock edges, expected {len(operations)}")
+    edges = edges[-len(operations):] if len(edges) > len(operations) else edges
+    bit_errors = 0
+    access = []
+    unselected = 0.0
+    for (op, word, data), edge in zip(operations, edges):
+        stop = edge + period_ns
+        row = word >> 1
+        for r in range(common.ROWS):
+            if r == row:
+                continue
+            mask = (time >= edge) & (time <= stop)
+            unselected = max(unselected, float(waves[f"wl{r}"][mask].max()))
+        if op != "r":
+            continue
+        for bit in range(common.BITS):
+            signal = waves[f"cq{bit}"]
+            expected = (data >> bit) & 1
+            before = float(np.interp(edge, time, signal)) > half
+            after = float(np.interp(stop - SETTLE_NS, time, signal)) > half
+            if after != bool(expected):
+                bit_errors += 1
+                continue
+            if before != after:
+                crossing = last_crossing(time, signal, half, edge, stop - SETTLE_NS)
+                if crossing is None:
+                    raise WaveformError(f"cq{bit} changed without a crossing after {edge:.3f} ns")
+                access.append(crossing - edge)
+    if not access:
+        raise WaveformError("no read changed any bit, so no access time was measured")
+    return {"bit_errors": bit_errors, "access_ns": max(access), "wl_unselected_v": unselected}
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, waves = read_waveforms(folder / "readwrite.txt")
+        figures = evaluate(time, waves, decks.checkerboard_operations(), common.PERIOD_NS)
+    except (OSError, WaveformError) as error:
+        print(f"readwrite: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"readwrite: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

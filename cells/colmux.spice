@@ -1,0 +1,52 @@
+* Eismark column periphery for one column pair
+.subckt colmux BL0 BLB0 BL1 BLB1 PCB BLDIS SEL0 SEL1 WSEL0 WSEL1 DL DLB VDD VSS
+
+* bitline precharge and equalize, column 0
+* 0.84/0.15 lifts a bitline from ground to within 50 mV of VDD in well under a cycle
+XPC0 BL0 PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPCB0 BLB0 PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Equalizer only trims the last difference, so it stays at minimum width
+XPE0 BL0 PCB BLB0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bitline precharge and equalize, column 1
+XPC1 BL1 PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPCB1 BLB1 PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPE1 BL1 PCB BLB1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bitline discharge and equalize
+* Power-up has microseconds to discharge, so these are minimum width, and l=0.3 cuts their
+* subthreshold leakage out of the precharged bitlines at ff_hot.
+XND0 BL0 BLDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNDB0 BLB0 BLDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE0 BL0 BLDIS BLB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 BL1 BLDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNDB1 BLB1 BLDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNE1 BL1 BLDIS BLB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* read mux
+* pMOS passes the small split near VDD with its gate at full overdrive, 0.84 keeps DL within
+* a few ps of the bitline while adding little junction to it
+XR0 BL0 SEL0 DL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRB0 BLB0 SEL0 DLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR1 BL1 SEL1 DL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRB1 BLB1 SEL1 DLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* write mux
+* 1.2/0.15 is several times stronger than the cell's 0.6/0.3 access device, so the bitline
+* reaches ground before the cell flips even with slow nMOS
+XW0 BL0 WSEL0 DL VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XWB0 BLB0 WSEL0 DLB VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XW1 BL1 WSEL1 DL VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XWB1 BLB1 WSEL1 DLB VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* data line precharge and equalize
+* Data lines carry only the mux, sense amplifier and write driver junctions, so 0.84 suffices
+XPD DL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDB DLB PCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDE DL PCB DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* data line wire
+* About 20 um of metal 1 to the sense amplifier and write driver below the mux
+CDL DL VSS 2f
+CDLB DLB VSS 2f
+.ends colmux

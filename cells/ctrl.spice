@@ -1,0 +1,120 @@
+* Eismark control: registers, access timing, replica sense timing and output latches
+.subckt ctrl CLK CEN CWE CA0 CA1 CA2 CA3 CA4 D0 D1 D2 D3 D4 D5 D6 D7
++ SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SOB0 SOB1 SOB2 SOB3 SOB4 SOB5 SOB6 SOB7
++ RBL PORB RDY RA0 RA1 RA2 RA3 SEL0 SEL1 WSEL0 WSEL1 PCB BLDIS WLEN FLUSH SAE WEN
++ WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 CQ7 VDD VSS
+
+* clock and power-up inputs
+XBCK CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
+XBRDY RDY VSS VSS VDD VDD RDYI sky130_fd_sc_hd__buf_2
+XIFL PORB VSS VSS VDD VDD PORBB sky130_fd_sc_hd__inv_1
+XBFL PORBB VSS VSS VDD VDD FLUSH sky130_fd_sc_hd__buf_4
+XIDS RDYI VSS VSS VDD VDD RDYB sky130_fd_sc_hd__inv_1
+XBDS RDYB VSS VSS VDD VDD BLDIS sky130_fd_sc_hd__buf_8
+
+* access registers
+* Reset while RDY is low, so a clock parked high during power-up wakes no access.
+XFEN CK CEN RDYI VSS VSS VDD VDD ACT sky130_fd_sc_hd__dfrtp_1
+XFWE CK CWE RDYI VSS VSS VDD VDD WRQ sky130_fd_sc_hd__dfrtp_1
+XFA0 CK CA0 RDYI VSS VSS VDD VDD CAQ0 sky130_fd_sc_hd__dfrtp_1
+XFA1 CK CA1 RDYI VSS VSS VDD VDD CAQ1 sky130_fd_sc_hd__dfrtp_1
+XFA2 CK CA2 RDYI VSS VSS VDD VDD CAQ2 sky130_fd_sc_hd__dfrtp_1
+XFA3 CK CA3 RDYI VSS VSS VDD VDD CAQ3 sky130_fd_sc_hd__dfrtp_1
+XFA4 CK CA4 RDYI VSS VSS VDD VDD CAQ4 sky130_fd_sc_hd__dfrtp_1
+XBA1 CAQ1 VSS VSS VDD VDD RA0 sky130_fd_sc_hd__buf_2
+XBA2 CAQ2 VSS VSS VDD VDD RA1 sky130_fd_sc_hd__buf_2
+XBA3 CAQ3 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__buf_2
+XBA4 CAQ4 VSS VSS VDD VDD RA3 sky130_fd_sc_hd__buf_2
+
+* write data registers
+* Clocked through a clock gate on writes only, to keep reads cheap.
+XWG CEN CWE VSS VSS VDD VDD WGATE sky130_fd_sc_hd__and2_1
+XCG CK WGATE VSS VSS VDD VDD WCK sky130_fd_sc_hd__dlclkp_1
+XFD0 WCK D0 VSS VSS VDD VDD WD0 sky130_fd_sc_hd__dfxtp_1
+XFD1 WCK D1 VSS VSS VDD VDD WD1 sky130_fd_sc_hd__dfxtp_1
+XFD2 WCK D2 VSS VSS VDD VDD WD2 sky130_fd_sc_hd__dfxtp_1
+XFD3 WCK D3 VSS VSS VDD VDD WD3 sky130_fd_sc_hd__dfxtp_1
+XFD4 WCK D4 VSS VSS VDD VDD WD4 sky130_fd_sc_hd__dfxtp_1
+XFD5 WCK D5 VSS VSS VDD VDD WD5 sky130_fd_sc_hd__dfxtp_1
+XFD6 WCK D6 VSS VSS VDD VDD WD6 sky130_fd_sc_hd__dfxtp_1
+XFD7 WCK D7 VSS VSS VDD VDD WD7 sky130_fd_sc_hd__dfxtp_1
+
+* access phase, high while CLK is high in an access cycle
+XACC ACT CK VSS VSS VDD VDD ACCX sky130_fd_sc_hd__and2_1
+XBACC ACCX VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4
+XIACC ACC VSS VSS VDD VDD ACCB sky130_fd_sc_hd__inv_2
+XIWR WRQ VSS VSS VDD VDD RDQ sky130_fd_sc_hd__inv_1
+XIA0 CAQ0 VSS VSS VDD VDD CAQB0 sky130_fd_sc_hd__inv_1
+
+* precharge, off during an access and while RDY is low
+XPC RDYI ACCB VSS VSS VDD VDD PCBX sky130_fd_sc_hd__nand2_1
+XBPC PCBX VSS VSS VDD VDD PCB sky130_fd_sc_hd__buf_8
+
+* replica bitline
+* The precharge device restores RBL within the low half of a 50 MHz clock.
+XPRBL RBL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The detector trips high, near 1.2 V at typical, so SAE fires on a small bitline split.
+XDP RBLDETB RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; strong pull-up for a high trip point
+XDN RBLDETB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak long pull-down
+XIDET RBLDETB VSS VSS VDD VDD RBLDET sky130_fd_sc_hd__inv_1
+Crbl RBL VSS 5f  ; wire from the array edge to the detector
+
+* sense enable and wordline enable
+* SAE fires on a read once RBL has fallen; WLEN then drops so the bitlines swing no further.
+XSA RBLDET RDQ ACC VSS VSS VDD VDD SAEX sky130_fd_sc_hd__and3_1
+XBSA SAEX VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+XDONE RBLDET RDQ VSS VSS VDD VDD DONE sky130_fd_sc_hd__and2_1
+XWLE ACCB DONE VSS VSS VDD VDD WLEN sky130_fd_sc_hd__nor2_1
+
+* column selects
+XSL0 ACC CAQB0 VSS VSS VDD VDD SEL0X sky130_fd_sc_hd__nand2_1
+XSL1 ACC CAQ0 VSS VSS VDD VDD SEL1X sky130_fd_sc_hd__nand2_1
+XBS0 SEL0X VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_4
+XBS1 SEL1X VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_4
+
+* write pulse, for the whole high half of CLK
+XWE ACC WRQ VSS VSS VDD VDD WENX sky130_fd_sc_hd__and2_1
+XBWE WENX VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
+XWS0 ACC WRQ CAQB0 VSS VSS VDD VDD WSEL0X sky130_fd_sc_hd__and3_1
+XWS1 ACC WRQ CAQ0 VSS VSS VDD VDD WSEL1X sky130_fd_sc_hd__and3_1
+XBW0 WSEL0X VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__buf_4
+XBW1 WSEL1X VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__buf_4
+
+* output latches
+* Set by SO and cleared by SOB; both are low while the sense amplifier is reset, so CQ holds.
+XLA0 SOB0 QB0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
+XLB0 SO0 QL0 VSS VSS VDD VDD QB0 sky130_fd_sc_hd__nor2_1
+XLA1 SOB1 QB1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
+XLB1 SO1 QL1 VSS VSS VDD VDD QB1 sky130_fd_sc_hd__nor2_1
+XLA2 SOB2 QB2 VSS VSS VDD VDD QL2 sky130_fd_sc_hd__nor2_1
+XLB2 SO2 QL2 VSS VSS VDD VDD QB2 sky130_fd_sc_hd__nor2_1
+XLA3 SOB3 QB3 VSS VSS VDD VDD QL3 sky130_fd_sc_hd__nor2_1
+XLB3 SO3 QL3 VSS VSS VDD VDD QB3 sky130_fd_sc_hd__nor2_1
+XLA4 SOB4 QB4 VSS VSS VDD VDD QL4 sky130_fd_sc_hd__nor2_1
+XLB4 SO4 QL4 VSS VSS VDD VDD QB4 sky130_fd_sc_hd__nor2_1
+XLA5 SOB5 QB5 VSS VSS VDD VDD QL5 sky130_fd_sc_hd__nor2_1
+XLB5 SO5 QL5 VSS VSS VDD VDD QB5 sky130_fd_sc_hd__nor2_1
+XLA6 SOB6 QB6 VSS VSS VDD VDD QL6 sky130_fd_sc_hd__nor2_1
+XLB6 SO6 QL6 VSS VSS VDD VDD QB6 sky130_fd_sc_hd__nor2_1
+XLA7 SOB7 QB7 VSS VSS VDD VDD QL7 sky130_fd_sc_hd__nor2_1
+XLB7 SO7 QL7 VSS VSS VDD VDD QB7 sky130_fd_sc_hd__nor2_1
+XQ0 QL0 VSS VSS VDD VDD CQ0 sky130_fd_sc_hd__buf_2
+XQ1 QL1 VSS VSS VDD VDD CQ1 sky130_fd_sc_hd__buf_2
+XQ2 QL2 VSS VSS VDD VDD CQ2 sky130_fd_sc_hd__buf_2
+XQ3 QL3 VSS VSS VDD VDD CQ3 sky130_fd_sc_hd__buf_2
+XQ4 QL4 VSS VSS VDD VDD CQ4 sky130_fd_sc_hd__buf_2
+XQ5 QL5 VSS VSS VDD VDD CQ5 sky130_fd_sc_hd__buf_2
+XQ6 QL6 VSS VSS VDD VDD CQ6 sky130_fd_sc_hd__buf_2
+XQ7 QL7 VSS VSS VDD VDD CQ7 sky130_fd_sc_hd__buf_2
+
+* wire loads, about 100 um of metal across eight columns
+Cpcb PCB VSS 15f
+Cbld BLDIS VSS 15f
+Csae SAE VSS 15f
+Cwen WEN VSS 15f
+Csl0 SEL0 VSS 15f
+Csl1 SEL1 VSS 15f
+Cws0 WSEL0 VSS 15f
+Cws1 WSEL1 VSS 15f
+Cck CK VSS 10f
+.ends ctrl

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification,
+the locked limits and the plan, and a second reading of the plan added three cases.
+Each case below names the fix that went into the design and the bench row that
+covers it. The status is that of the latest whole sign-off run, whose figures are in
+the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 18 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With the kit's nMOS mismatch factor, a 0.84/0.15 pull-down carries as much
+       offset as the pull-up, so the pull-ups hold only half the offset variance.
+     - blocks the function
+     - Pull-downs 1.7/0.3 and access devices 0.6/0.3 in the bit cell.
+     - ``ramps.follow_pct``, row pullup_share (at least 90%)
+     - measured
+   * - 2
+     - Bitlines held at VDD during power-up charge both cell nodes through the
+       access devices, and the pull-downs then split them by far more than the
+       pull-up offset.
+     - blocks the function
+     - BLDIS holds every bitline at VSS until RDY, and precharge to VDD follows.
+     - ``ramps.split_mv``, row node_split (at most 5 mV)
+     - measured
+   * - 3
+     - Once the header conducts, its gate follows a still-rising VDD, so the VDDA
+       slope depends on the board ramp.
+     - blocks ramp_flips at ff_hot
+     - A current-starved delay holds the header off until the board ramp is over.
+     - ``header.slope_diff_pct``, own row (at most 2%), and ramp_flips
+     - measured
+   * - 4
+     - Releasing the clamp at PORB lets the Miller capacitor pull VDDA below ground
+       while HG falls by a threshold.
+     - blocks the power-up
+     - The clamp holds VDDA until a small replica of the header starts to conduct.
+     - ``header.vdda_min_mv``, own row (at least -50 mV)
+     - measured
+   * - 5
+     - Cells written with ones keep about 0.3 V after 1 us off and return the
+       written data as the fingerprint.
+     - blocks the function
+     - FLUSH raises every wordline onto grounded bitlines while PORB is low.
+     - ``remanence.unlike_pct``, own row (at most 3%)
+     - measured
+   * - 6
+     - The model and the transistors compare two independently drawn arrays if the
+       model takes its thresholds from block simulations.
+     - blocks model_flips
+     - The model reads each cell's thresholds from the transistor run itself.
+     - aging bench, agreement row (at least 90%)
+     - not built
+   * - 7
+     - The aging shift can be lost by a reset, erased by setting delvto, or
+       reversed by its sign.
+     - blocks model_flips
+     - After the reset, each conducting pull-up's delvto is set to its read-back
+       value minus 20 mV.
+     - aging bench, mean shift and device count rows
+     - not built
+   * - 8
+     - The core's supply current holds the header and detector bias, misses the
+       bitline share and carries Miller current just after RDY.
+     - blocks array_leakage falsely
+     - Leakage is the header's drain current plus the bitline precharge currents,
+       2 us after RDY, with the rest printed apart.
+     - array_leakage, with ``leakage.other_ua`` beside it
+     - measured
+   * - 9
+     - A delay-chain SAE timed for ss_cold lets the bitlines swing fully at typical,
+       which costs most of the read power margin.
+     - degrades read_power margin
+     - A replica bitline fires SAE and ends the wordline. Write data registers are
+       clocked on writes only.
+     - ``readpower.bl_swing_v``, own row (at most 0.5 V), and read_power
+     - measured
+   * - 10
+     - WLEN reaches the row NORs before a new address has been predecoded, so the
+       old row's wordline pulses.
+     - can fail checkerboard at ss_cold
+     - WLEN passes a dummy predecoder stage sized for the load of all sixteen NORs.
+     - ``readwrite.wl_unselected_v``, own row (at most 0.1 V)
+     - measured
+   * - 11
+     - Counting every run, CI takes 35 to 45 minutes against a 30-minute aim.
+     - misses the 30-minute aim
+     - Long benches start first, and faults are aimed at short benches.
+     - wall time printed by CI
+     - measured
+   * - 12
+     - If ``reset`` redrew the kit's mismatch, every two-run figure would compare
+       different arrays.
+     - would void ramp_flips, temperature_flips, model_flips
+     - None needed if the sample holds.
+     - ``ramps.repeat_flips``, own row (exactly 0)
+     - measured
+   * - 13
+     - On a 10 us board ramp the header starts while VDD is still rising, so the
+       ramp again reaches the fingerprint and readout starts below the supply range.
+     - blocks the function on slow ramps
+     - The start delay is at least 4.5 us at ff_hot, longer than the rest of a 10 us
+       ramp after the detector trips.
+     - ``header.start_margin_us`` and ``header.delay_us``, own rows
+     - measured
+   * - 14
+     - A dip of a few nanoseconds below the detector level gives a flush just as
+       short, RDY stays high and user data goes out as the fingerprint.
+     - blocks the function after dips
+     - The detector's fall is latched, PORB stays low for a minimum flush time, HG
+       returns to VDD and the delay stage and clamp are reset.
+     - ``header.dip_porb_low_ns`` and ``header.dip_rdy_fell``, own rows
+     - measured
+   * - 15
+     - With CLK parked high through power-up, unreset access registers can wake as
+       an access and open a wordline or a write while the cells resolve.
+     - blocks the function when CLK is parked high
+     - The access and write registers are reset while RDY is low, so WLEN, WEN and
+       SAE are low until RDY.
+     - macro bench with CLK parked high
+     - not built

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from benches.post import macro
+
+PERIOD = 20.0
+VDD = 1.8
+USER = [("w", 5, 0xA5), ("r", 5, 0xA5), ("r", 26, 0x3C)]
+
+
+def cells(rule):
+    return {(r, c): rule(r, c) for r in range(16) for c in range(16)}
+
+
+def build(bits, flip=(), drop=0, ready=True, read_data=(0xA5, 0x3C), step=0.5):
+    """An ideal macro: RESP changes just after each edge, for 256 cycles from edge 3."""
+    response = macro.expected_response(bits)
+    response = [bit ^ (k in flip) for k, bit in enumerate(response)]
+    response = response[: len(response) - drop]
+    first = 3
+    user_ns = PERIOD * (first + len(response) + 10)
+    stop = user_ns + (len(USER) + 1) * PERIOD
+    time = np.arange(0, stop, step)
+    phase = (time % PERIOD) < PERIOD / 2
+    waves = {"vdd": np.full_like(time, VDD), "clk": np.where(phase & (time >= PERIOD), VDD, 0.0)}
+    cycle = np.floor((time - 0.4) / PERIOD).astype(int)
+    index = cycle - first
+    valid = (index >= 0) & (index < len(response))
+    waves["resp_valid"] = np.where(valid, VDD, 0.0)
+    waves["resp"] = np.array([VDD * response[i] if v else 0.0 for i, v in zip(index, valid)])
+    waves["ready"] = np.where((index >= len(response) + 2) & ready, VDD, 0.0)
+    for bit in range(8):
+        signal = np.zeros_like(time)
+        for k, data in zip((1, 2), read_data):
+            signal[time >= user_ns + k * PERIOD + 3.0] = VDD * ((data >> bit) & 1)
+        waves[f"cq{bit}"] = signal
+    return time, waves, user_ns
+
+
+def test_clean_macro_has_no_error():
+    bits = cells(lambda r, c: (r * 5 + c) % 3 == 0)
+    time, waves, user = build(bits)
+    figures, response = macro.evaluate(time, waves, bits, user, USER, PERIOD)
+    assert figures["errors"] == 0
+    assert figures["response_bits"] == 256
+    assert figures["ones_pct"] == pytest.approx(100.0 * sum(bits.values()) / 256)
+
+
+def test_response_order_is_word_then_bit():
+    bits = cells(lambda r, c: 0)
+    bits[(0, 1)] = 1   # word 1, bit 0: response bit 8
+    bits[(2, 6)] = 1   # word 4, bit 3: response bit 35
+    expected = macro.expected_response(bits)
+    assert [k for k, bit in enumerate(expected) if bit] == [8, 35]
+
+
+def test_flipped_and_missing_bits_count():
+    bits = cells(lambda r, c: (r + c) % 2)
+    time, waves, user = build(bits, flip={0, 100, 255})
+    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["response_errors"] == 3
+    time, waves, user = build(bits, drop=2)
+    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["errors"] == 2
+
+
+def test_ready_low_and_wrong_reads_count():
+    bits = cells(lambda r, c: 1)
+    time, waves, user = build(bits, ready=False)
+    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["errors"] == 1
+    time, waves, user = build(bits, read_data=(0xA4, 0x3C))
+    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["access_errors"] == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "macro.txt").write_text("0 1\nx y\n")
+    with pytest.raises(macro.MacroError):
+        macro.read_waveforms(tmp_path / "macro.txt")
+
+
+def test_missing_files_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert macro.main() == 1
+    assert "errors" not in capsys.readouterr().out
+
+
+def test_fingerprint_text_orders_bits_within_words():
+    response = [1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
+    text = macro.fingerprint_text(response)
+    assert "word 0 first: 01 80" in text
+    assert "ones: 2 of 16 (12.5 %)" in text

@@ -1,0 +1,38 @@
+# Eismark datasheet
+
+Eismark is a 32 x 8 SRAM macro for SKY130 (sky130_fd_pr devices, 1.62 to 1.98 V,
+-5 to 85 C) whose power-up state is read out once as a 256-bit response and then serves
+as ordinary memory. The response is a device fingerprint, and its change after aging is
+the record that lets a chip maker reject a recycled part.
+
+Every figure below names the run that made it and whether it comes from the schematic
+(pre-layout, with estimated wire loads and junction areas on every device) or from the
+model. No block is drawn yet, so no figure comes from an extracted layout.
+
+## Operation
+
+A power-up runs through these steps, each of them held to a row of the sign-off:
+
+| Step | What happens |
+|---|---|
+| 1 | VDD rises. PORB is low, so every wordline is raised (FLUSH) onto bitlines held at ground (BLDIS), the clamp holds VDDA at ground and the header's gate HG follows VDD. Every cell is emptied, whatever it held. |
+| 2 | VDD crosses the detector level. PORB rises after a minimum flush time, and FLUSH falls. |
+| 3 | A current-starved delay holds the header off until any allowed board ramp has ended. |
+| 4 | HG is slewed down, and the Miller capacitor sets the VDDA slope to I/C, whatever the board did. The cells resolve as VDDA passes 0.3 to 0.6 V, each by the threshold mismatch of its own pull-ups. |
+| 5 | HG reaches ground, RDY rises, the bitlines are released and precharged. |
+| 6 | The sequencer reads words 0 to 31 and sends the 256 bits on RESP, word 0 bit 0 first, with RESP_VALID high for those cycles. |
+| 7 | READY rises, and EN, WE, A and D reach the core. |
+
+A dip below the detector's falling level, however short, restarts the sequence at step 1.
+
+An access is started by a rising CLK with EN high. The address and write registers load,
+precharge is released, and the selected wordline rises through a decoder whose enable
+waits for the new address. On a read, the selected row's replica cell discharges the
+replica bitline, which fires the sense amplifiers and ends the wordline, so the bitlines
+swing only as far as the sense amplifiers need. The output latches hold Q until the next
+read. On a write, the write drivers pull one line of each data pair low while CLK is
+high. Precharge returns while CLK is low.
+
+## Figures
+
+FIGURES_TABLE
