@@ -32,14 +32,24 @@ XN2 Y A NM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 XN3 NM Y VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends header_schmitt
 
+* Schmitt inverter for inputs that take microseconds to cross, long channels to hold down the crowbar current
+.subckt header_schmitt_slow A Y VDD VSS
+XP1 PM A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 Y A PM VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 PM Y VSS VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 NM A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y A NM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 NM Y VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends header_schmitt_slow
+
 .subckt header VDD VSS VDDA PORB RDY
 
 * supply divider
 * PH shorts the top segment while the supply is good, which lowers the falling trip for hysteresis.
-* The capacitors match the resistor ratio, so the tap follows a fast dip at once.
+* The capacitors keep close to the resistor ratio, so the tap follows a fast dip at once.
 XRT1 VDD TA VSS sky130_fd_pr__res_high_po w=0.35 l=237
 XRT2 TA TAP VSS sky130_fd_pr__res_high_po w=0.35 l=1360
-XRB TAP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1345
+XRB TAP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1337
 XPH TA DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCT VDD TAP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB TAP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -54,24 +64,27 @@ XDN DET TAP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.6 ad=0.29 as=0.29 pd=2.58 ps
 * from the reservoir YS, which still holds the old supply, and pulls DQ up as soon as the tap falls.
 XRS VDD YS VSS sky130_fd_pr__res_high_po w=0.35 l=1972
 XCS YS VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XDQP DQ TAP YS YS sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDQN DQ TAP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQP DQ TAP YS YS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDQN DQ TAP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xany_nor DET DQ GOOD VDD VSS header_nor2
 Xany_inv GOOD LOW VDD VSS header_inv
 
 * flush latch
 * Any dip sets the latch, which holds F at ground until F is empty, however short the dip.
+* The strong nMOS of FZERO puts its trip near one threshold, so F restarts from a few hundred mV.
 Xlatch_set LOW LAT LATB VDD VSS header_nor2
 Xlatch_reset FZERO LATB LAT VDD VSS header_nor2
-XFZP FZERO F VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFZN FZERO F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFZP FZERO F VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFZN FZERO F VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFD1 F DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFD2 F LAT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFD3 F DQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flush timer
-* F charges from GOOD, not VDD, so it stays empty while the detector is still unsure at low VDD.
-XRF GOOD F VSS sky130_fd_pr__res_high_po w=0.35 l=985
+* F charges from FEED, not VDD, so it stays empty while the detector is still unsure at low VDD.
+* RF's own capacitance hangs on a buffer of its own, so GOOD stays fast.
+Xfeed LOW FEED VDD VSS header_inv
+XRF FEED F VSS sky130_fd_pr__res_high_po w=0.35 l=985
 XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xflush_level F FLOW VDD VSS header_schmitt
 Xflush_high FLOW FHIGH VDD VSS header_inv
@@ -90,7 +103,7 @@ XDU DR PORBB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XRD DR DC VSS sky130_fd_pr__res_high_po w=0.35 l=3400
 XDD DC PORBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCD DC VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdelay_level DC DONEB VDD VSS header_schmitt
+Xdelay_level DC DONEB VDD VSS header_schmitt_slow
 Xstart_nor PORBB DONEB START VDD VSS header_nor2
 
 * gate driver
