@@ -4,7 +4,7 @@ BUILD := build
 PYTHON := python3
 JOBS := 6
 
-GENERATED := cells/array.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramps tempflips remanence readwrite readpower leakage macro)
+GENERATED := cells/array.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramps tempflips remanence readwrite readpower leakage macro parked)
 
 .PHONY: all rtl generated check-generated check test logic flow fingerprint signoff clean
 
@@ -30,7 +30,7 @@ check-generated:
 	$(PYTHON) benches/gen/decks.py $(BUILD)/regen/benches
 	diff -q $(BUILD)/regen/cells/array.spice cells/array.spice
 	diff -q $(BUILD)/regen/cells/rowdec.spice cells/rowdec.spice
-	for deck in ramps tempflips remanence readwrite readpower leakage macro; do \
+	for deck in ramps tempflips remanence readwrite readpower leakage macro parked; do \
 	    diff -q $(BUILD)/regen/benches/$$deck.sp benches/$$deck.sp || exit 1; done
 
 test:

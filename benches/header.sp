@@ -7,7 +7,8 @@ Vboard board 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall+10u} 0.6)
 Rboard board vdd 0.5
 
 * device under test
-* The two sense sources only split the header's own supply current from what it hands to the array.
+* The two 0 V sources are current probes only. They split the header's own supply current
+* from what it hands to the array.
 Vsense_vdd vdd vdd_header 0
 Xhdr vdd_header 0 vdda_header porb rdy header
 Vsense_vdda vdda_header vdda 0
@@ -80,7 +81,7 @@ Xrdy_ctrl rdy 0 0 vdd vdd rdy_ctrl sky130_fd_sc_hd__inv_1
 Xrdy_seq rdy 0 0 vdd vdd rdy_seq sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(vdda) v(porb) v(rdy) v(xhdr.good) i(vsense_vdd) i(vsense_vdda)
+save v(vdd) v(vdda) v(porb) v(xhdr.porbb) v(rdy) v(xhdr.good) i(vsense_vdd) i(vsense_vdda)
 
 * 100 ns ramp
 tran 10n 20u
@@ -89,7 +90,7 @@ let vdd_10 = 0.1*vdd_final
 let vdd_90 = 0.9*vdd_final
 set vdd_10 = "$&vdd_10"
 set vdd_90 = "$&vdd_90"
-meas tran t_porb when v(porb)=0.9 rise=1
+meas tran t_porb when v(xhdr.porbb)=0.9 fall=1
 meas tran t_start when v(vdda)=0.05 rise=1 td=t_porb
 meas tran t_rdy when v(rdy)=0.9 rise=1
 meas tran t_10 when v(vdda)=$vdd_10 rise=1 td=t_porb
@@ -112,7 +113,7 @@ print delay_us vdda_rise_us vdda_min_mv porb_to_rdy_us bias_ua
 alterparam tramp=2u
 reset
 tran 10n 22u
-meas tran t_porb when v(porb)=0.9 rise=1
+meas tran t_porb when v(xhdr.porbb)=0.9 fall=1
 meas tran t_start when v(vdda)=0.05 rise=1 td=t_porb
 meas tran t_rdy when v(rdy)=0.9 rise=1
 meas tran t_10 when v(vdda)=$vdd_10 rise=1 td=t_porb
@@ -143,7 +144,7 @@ meas tran t_detect when v(xhdr.good)=0.6 rise=1
 meas tran detector_rise_v find v(vdd) at=t_detect
 meas tran t_lost when v(xhdr.good)=0.6 fall=1 td=28u
 meas tran detector_fall_v find v(vdd) at=t_lost
-meas tran t_porb when v(porb)=0.9 rise=1
+meas tran t_porb when v(xhdr.porbb)=0.9 fall=1
 meas tran t_start when v(vdda)=0.05 rise=1 td=t_porb
 meas tran t_rdy when v(rdy)=0.9 rise=1
 meas tran t_10 when v(vdda)=$vdd_10 rise=1 td=t_porb

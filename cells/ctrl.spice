@@ -53,10 +53,11 @@ XBPC PCBX VSS VSS VDD VDD PCB sky130_fd_sc_hd__buf_8
 * replica bitline
 * The precharge device restores RBL within the low half of a 50 MHz clock.
 XPRBL RBL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The detector trips high, near 1.2 V at typical, so SAE fires on a small bitline split.
+* The skewed inverter's output rises once RBL has fallen below its trip point, near 1.2 V at
+* typical, so SAE fires on a small bitline split.
 XDP RBLDETB RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; strong pull-up for a high trip point
 XDN RBLDETB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak long pull-down
-XIDET RBLDETB VSS VSS VDD VDD RBLDET sky130_fd_sc_hd__inv_1
+XBDET RBLDETB VSS VSS VDD VDD RBLDET sky130_fd_sc_hd__buf_1
 Crbl RBL VSS 5f  ; wire from the array edge to the detector
 
 * sense enable and wordline enable
@@ -81,23 +82,40 @@ XBW0 WSEL0X VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__buf_4
 XBW1 WSEL1X VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__buf_4
 
 * output latches
-* Set by SO and cleared by SOB; both are low while the sense amplifier is reset, so CQ holds.
-XLA0 SOB0 QB0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
-XLB0 SO0 QL0 VSS VSS VDD VDD QB0 sky130_fd_sc_hd__nor2_1
-XLA1 SOB1 QB1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
-XLB1 SO1 QL1 VSS VSS VDD VDD QB1 sky130_fd_sc_hd__nor2_1
-XLA2 SOB2 QB2 VSS VSS VDD VDD QL2 sky130_fd_sc_hd__nor2_1
-XLB2 SO2 QL2 VSS VSS VDD VDD QB2 sky130_fd_sc_hd__nor2_1
-XLA3 SOB3 QB3 VSS VSS VDD VDD QL3 sky130_fd_sc_hd__nor2_1
-XLB3 SO3 QL3 VSS VSS VDD VDD QB3 sky130_fd_sc_hd__nor2_1
-XLA4 SOB4 QB4 VSS VSS VDD VDD QL4 sky130_fd_sc_hd__nor2_1
-XLB4 SO4 QL4 VSS VSS VDD VDD QB4 sky130_fd_sc_hd__nor2_1
-XLA5 SOB5 QB5 VSS VSS VDD VDD QL5 sky130_fd_sc_hd__nor2_1
-XLB5 SO5 QL5 VSS VSS VDD VDD QB5 sky130_fd_sc_hd__nor2_1
-XLA6 SOB6 QB6 VSS VSS VDD VDD QL6 sky130_fd_sc_hd__nor2_1
-XLB6 SO6 QL6 VSS VSS VDD VDD QB6 sky130_fd_sc_hd__nor2_1
-XLA7 SOB7 QB7 VSS VSS VDD VDD QL7 sky130_fd_sc_hd__nor2_1
-XLB7 SO7 QL7 VSS VSS VDD VDD QB7 sky130_fd_sc_hd__nor2_1
+* Set by SO and cleared by SOB while SAE is high. The sense amplifier follows the data lines
+* while SAE is low, so the gates keep a write or a precharge from reaching CQ.
+XGS0 SO0 SAE VSS VSS VDD VDD SOG0 sky130_fd_sc_hd__and2_1
+XGR0 SOB0 SAE VSS VSS VDD VDD SOBG0 sky130_fd_sc_hd__and2_1
+XGS1 SO1 SAE VSS VSS VDD VDD SOG1 sky130_fd_sc_hd__and2_1
+XGR1 SOB1 SAE VSS VSS VDD VDD SOBG1 sky130_fd_sc_hd__and2_1
+XGS2 SO2 SAE VSS VSS VDD VDD SOG2 sky130_fd_sc_hd__and2_1
+XGR2 SOB2 SAE VSS VSS VDD VDD SOBG2 sky130_fd_sc_hd__and2_1
+XGS3 SO3 SAE VSS VSS VDD VDD SOG3 sky130_fd_sc_hd__and2_1
+XGR3 SOB3 SAE VSS VSS VDD VDD SOBG3 sky130_fd_sc_hd__and2_1
+XGS4 SO4 SAE VSS VSS VDD VDD SOG4 sky130_fd_sc_hd__and2_1
+XGR4 SOB4 SAE VSS VSS VDD VDD SOBG4 sky130_fd_sc_hd__and2_1
+XGS5 SO5 SAE VSS VSS VDD VDD SOG5 sky130_fd_sc_hd__and2_1
+XGR5 SOB5 SAE VSS VSS VDD VDD SOBG5 sky130_fd_sc_hd__and2_1
+XGS6 SO6 SAE VSS VSS VDD VDD SOG6 sky130_fd_sc_hd__and2_1
+XGR6 SOB6 SAE VSS VSS VDD VDD SOBG6 sky130_fd_sc_hd__and2_1
+XGS7 SO7 SAE VSS VSS VDD VDD SOG7 sky130_fd_sc_hd__and2_1
+XGR7 SOB7 SAE VSS VSS VDD VDD SOBG7 sky130_fd_sc_hd__and2_1
+XLA0 SOBG0 QB0 VSS VSS VDD VDD QL0 sky130_fd_sc_hd__nor2_1
+XLB0 SOG0 QL0 VSS VSS VDD VDD QB0 sky130_fd_sc_hd__nor2_1
+XLA1 SOBG1 QB1 VSS VSS VDD VDD QL1 sky130_fd_sc_hd__nor2_1
+XLB1 SOG1 QL1 VSS VSS VDD VDD QB1 sky130_fd_sc_hd__nor2_1
+XLA2 SOBG2 QB2 VSS VSS VDD VDD QL2 sky130_fd_sc_hd__nor2_1
+XLB2 SOG2 QL2 VSS VSS VDD VDD QB2 sky130_fd_sc_hd__nor2_1
+XLA3 SOBG3 QB3 VSS VSS VDD VDD QL3 sky130_fd_sc_hd__nor2_1
+XLB3 SOG3 QL3 VSS VSS VDD VDD QB3 sky130_fd_sc_hd__nor2_1
+XLA4 SOBG4 QB4 VSS VSS VDD VDD QL4 sky130_fd_sc_hd__nor2_1
+XLB4 SOG4 QL4 VSS VSS VDD VDD QB4 sky130_fd_sc_hd__nor2_1
+XLA5 SOBG5 QB5 VSS VSS VDD VDD QL5 sky130_fd_sc_hd__nor2_1
+XLB5 SOG5 QL5 VSS VSS VDD VDD QB5 sky130_fd_sc_hd__nor2_1
+XLA6 SOBG6 QB6 VSS VSS VDD VDD QL6 sky130_fd_sc_hd__nor2_1
+XLB6 SOG6 QL6 VSS VSS VDD VDD QB6 sky130_fd_sc_hd__nor2_1
+XLA7 SOBG7 QB7 VSS VSS VDD VDD QL7 sky130_fd_sc_hd__nor2_1
+XLB7 SOG7 QL7 VSS VSS VDD VDD QB7 sky130_fd_sc_hd__nor2_1
 XQ0 QL0 VSS VSS VDD VDD CQ0 sky130_fd_sc_hd__buf_2
 XQ1 QL1 VSS VSS VDD VDD CQ1 sky130_fd_sc_hd__buf_2
 XQ2 QL2 VSS VSS VDD VDD CQ2 sky130_fd_sc_hd__buf_2

@@ -90,7 +90,11 @@ Xflush_level F FLOW VDD VSS header_schmitt
 Xflush_high FLOW FHIGH VDD VSS header_inv
 Xclear LOW LAT CLEAR VDD VSS header_nor2
 Xporb_nand CLEAR FHIGH PORBB VDD VSS header_nand2
-Xporb_out PORBB PORB VDD VSS header_inv wp=2 wn=1
+* PORB is released with the clamp, once the header conducts, so FLUSH keeps every cell
+* tied to its grounded bitlines through the dead time. A wordline falling any earlier
+* kicks the floating nodes 0.26 V below ground, and they creep back at rates set by the
+* access devices' own thresholds.
+Xporb_out CLAMP PORB VDD VSS header_inv wp=2 wn=1
 
 * bias
 XRB1 VDD NB VSS sky130_fd_pr__res_high_po w=0.35 l=1875

@@ -95,3 +95,15 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert states.main(["states.py", "tempflips"]) == 1
     assert "flip_pct" not in capsys.readouterr().out
+
+
+def test_parked_figures(tmp_path, monkeypatch, capsys):
+    quiet = pattern(lambda r, c: (r + 2 * c) % 3 == 0)
+    high = dict(quiet)
+    high[(3, 0)] ^= 1
+    high[(3, 1)] ^= 1
+    write_states(tmp_path / "parked_quiet.txt", quiet)
+    write_states(tmp_path / "parked_high.txt", high)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert states.main(["states.py", "parked"]) == 0
+    assert "flips = 2" in capsys.readouterr().out

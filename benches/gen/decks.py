@@ -50,11 +50,12 @@ def ramps():
         "",
         *c.core_instance(),
         "",
-        *c.save_cells(["v(xcore.vdda)", "v(porb)", "v(rdy)"]),
+        *c.save_cells(["v(vdd)", "v(xcore.vdda)", "v(xcore.xhdr.hg)", "v(porb)", "v(rdy)"]),
         "",
         ".control",
         f"tran 2n {STATES_NS}n 0 10n",
         *c.states_block("a", STATES_NS, "ramp_a.txt"),
+        "wrdata powerup.txt v(vdd) v(xcore.vdda) v(xcore.xhdr.hg) v(porb) v(rdy)",
         *c.thresholds_block("thresholds.txt"),
         "reset",
         f"tran 2n {STATES_NS}n 0 10n",
@@ -150,7 +151,6 @@ def readwrite():
         *c.core_instance(),
         "",
         ".save " + " ".join(saved),
-        ".options interp",
         "",
         ".control",
         f"tran 50p {stop}n {READY_NS - c.PERIOD_NS}n 10n",
@@ -206,7 +206,7 @@ def readpower():
 # Macro timing: the clock starts shortly before RDY at the fastest corner, and the
 # user's accesses start once READY has risen at the slowest one.
 CLOCK_NS = 8000.0
-USER_NS = CLOCK_NS + 900 * c.PERIOD_NS
+USER_NS = CLOCK_NS + 560 * c.PERIOD_NS
 USER_OPERATIONS = [("w", 5, 0xA5), ("w", 26, 0x3C), ("r", 5, 0xA5), ("r", 26, 0x3C), ("r", 5, 0xA5)]
 
 SEQUENCER = """* sequencer in d_cosim
@@ -275,7 +275,6 @@ def macro():
         "",
         *c.save_cells(["v(xcore.vdda)", "v(porb)", "v(rdy)"]),
         ".save v(vdd) v(clk) v(resp) v(resp_valid) v(ready) " + " ".join(f"v(cq{i})" for i in range(c.BITS)),
-        ".options interp",
         "",
         ".control",
         f"tran 2n {stop}n 0 10n",
@@ -306,7 +305,8 @@ def leakage():
         "* The array's current is the header's drain current plus the currents of the bitline",
         "* precharge devices and of the replica bitline's precharge device, at least 2 us after",
         "* RDY. The equalizers join two precharged bitlines and carry no supply current, so they",
-        "* are left out. The rest of the board current (bias and periphery) is printed apart.",
+        "* are left out. A pMOS [id] is positive for current from source to drain. The rest of",
+        "* the board current (bias and periphery) is printed apart.",
         "",
         ".param tramp=100n",
         *c.supply(),
@@ -323,7 +323,7 @@ def leakage():
     ]
     for index, probe in enumerate(probes):
         lines.append(f"meas tran leak{index} avg {probe} from={LEAK_START_NS}n to={LEAK_STOP_NS}n")
-        lines.append(f"let array = array - leak{index}")
+        lines.append(f"let array = array + leak{index}")
     lines += [
         f"meas tran supply_avg avg i(vsup) from={LEAK_START_NS}n to={LEAK_STOP_NS}n",
         "let array_ua = 1e6 * array",
@@ -342,7 +342,52 @@ def leakage():
     return lines
 
 
+def parked():
+    """Power-up with CLK parked high and a write requested at the pins, against a quiet one.
+
+    The tester's buffers run from VDD, so a pin parked high rises with the supply and the
+    access registers see a rising clock edge with CEN and CWE high while the cells are
+    still unresolved. With the registers reset while RDY is low, no wordline or write may
+    follow, and every cell must power up as in the quiet run of the same sample.
+    """
+    lines = [
+        "Eismark parked clock: power-up with CLK, EN and WE parked high, against a quiet power-up",
+        GENERATED,
+        "",
+        ".param tramp=100n parked=0",
+        *c.supply(),
+        "",
+        "* pins from the tester, each through a kit buffer; parked=1 holds CLK, CEN, CWE, CA0 and D high",
+    ]
+    for pin in c.PINS_IN:
+        level = "{parked*vdd}" if pin in ("CLK", "CEN", "CWE", "CA0") or pin.startswith("D") else "0"
+        lines.append(f"V{pin} {pin}_T 0 {level}")
+        lines.append(f"XT{pin} {pin}_T 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        *c.core_instance(),
+        "",
+        *c.save_cells(["v(xcore.vdda)", "v(porb)", "v(rdy)", "v(xcore.wlen)", "v(xcore.wen)"]),
+        "",
+        ".control",
+        f"tran 2n {STATES_NS}n 0 10n",
+        *c.states_block("quiet", STATES_NS, "parked_quiet.txt"),
+        "alterparam parked=1",
+        "reset",
+        f"tran 2n {STATES_NS}n 0 10n",
+        *c.states_block("parked", STATES_NS, "parked_high.txt"),
+        f"meas tran wlen_max max v(xcore.wlen) from=0 to={STATES_NS}n",
+        f"meas tran wen_max max v(xcore.wen) from=0 to={STATES_NS}n",
+        "echo \"wlen_max_v = $&wlen_max\"",
+        "echo \"wen_max_v = $&wen_max\"",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
 DECKS = {
+    "parked": parked,
     "leakage": leakage,
     "macro": macro,
     "ramps": ramps,

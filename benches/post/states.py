@@ -141,7 +141,17 @@ def remanence(folder: Path):
     }
 
 
-BENCHES = {"ramps": ramps, "tempflips": tempflips, "remanence": remanence}
+def parked(folder: Path):
+    quiet = values(read_states(folder / "parked_quiet.txt")[1])
+    high = values(read_states(folder / "parked_high.txt")[1])
+    return {
+        "flips": flips(quiet[0], high[0]),
+        "ones_pct": ones_pct(high[0]),
+        "unresolved": quiet[1] + high[1],
+    }
+
+
+BENCHES = {"ramps": ramps, "tempflips": tempflips, "remanence": remanence, "parked": parked}
 
 
 def main(argv) -> int:
