@@ -21,6 +21,7 @@ generated:
 	$(PYTHON) cells/gen/array.py cells/array.spice
 	$(PYTHON) cells/gen/rowdec.py cells/rowdec.spice
 	$(PYTHON) benches/gen/decks.py
+	$(PYTHON) benches/post/cellnoise_deck.py
 
 # The committed typed-out files must be what their scripts write now.
 check-generated:
@@ -32,6 +33,8 @@ check-generated:
 	diff -q $(BUILD)/regen/cells/rowdec.spice cells/rowdec.spice
 	for deck in ramps tempflips remanence readwrite readpower leakage macro parked; do \
 	    diff -q $(BUILD)/regen/benches/$$deck.sp benches/$$deck.sp || exit 1; done
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/post'); import cellnoise_deck; sys.stdout.write(cellnoise_deck.deck())" > $(BUILD)/regen/benches/cellnoise.sp
+	diff -q $(BUILD)/regen/benches/cellnoise.sp benches/cellnoise.sp
 
 test:
 	$(PYTHON) -m pytest -q

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the specification,
-the locked limits and the plan, and a second reading of the plan added three cases.
+the locked limits and the plan, and a second reading of the plan added three cases. One
+more case (16) was found in the first whole-core simulation and changed the power-up
+sequence, so it is entered here with the others.
 Each case below names the fix that went into the design and the bench row that
 covers it. The status is that of the latest whole sign-off run, whose figures are in
 the README's table of results.
@@ -126,5 +128,16 @@ the README's table of results.
      - blocks the function when CLK is parked high
      - The access and write registers are reset while RDY is low, so WLEN, WEN and
        SAE are low until RDY.
-     - macro bench with CLK parked high
-     - not built
+     - parked bench, CLK, EN and WE parked high from the start: ``parked.flips``
+       (exactly 0), ``parked.wlen_max_v`` and ``parked.wen_max_v`` (at most 0.1 V)
+     - measured
+   * - 16
+     - FLUSH ends when PORB rises, 7 us before the header starts. The falling wordlines
+       kick every floating cell node 0.26 V below ground, and the nodes creep back at
+       rates set by the access devices' thresholds, so the two nodes of a cell are tens
+       of millivolts apart when VDDA rises.
+     - blocks the function
+     - PORB is released with the header's clamp, once the header conducts, so FLUSH
+       holds the cells on grounded bitlines through the dead time.
+     - ``ramps.split_mv`` (node_split) and ``ramps.follow_pct`` (pullup_share)
+     - measured
