@@ -10,11 +10,18 @@ GENERATED := cells/array.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramp
 
 all: rtl generated
 
-rtl: $(BUILD)/eismark_seq.vvp
+rtl: $(BUILD)/eismark_seq.vvp $(BUILD)/eismark_bench.vvp
 
 $(BUILD)/eismark_seq.vvp: rtl/eismark_seq.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/eismark_seq.sv
+
+# the whole-macro bench's image: the sequencer beside the bench tester, which
+# benches/gen/decks.py types out
+BENCH_SOURCES := rtl/eismark_seq.sv benches/tester/eismark_tester.sv benches/tester/eismark_bench_top.sv
+$(BUILD)/eismark_bench.vvp: $(BENCH_SOURCES)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -s eismark_bench_top -o $@ $(BENCH_SOURCES)
 
 # Typed-out netlists and decks are committed; this rewrites them from their scripts.
 generated:
@@ -33,6 +40,7 @@ check-generated:
 	diff -q $(BUILD)/regen/cells/rowdec.spice cells/rowdec.spice
 	for deck in ramps tempflips remanence readwrite readpower leakage macro parked; do \
 	    diff -q $(BUILD)/regen/benches/$$deck.sp benches/$$deck.sp || exit 1; done
+	diff -q $(BUILD)/regen/benches/tester/eismark_tester.sv benches/tester/eismark_tester.sv
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/post'); import cellnoise_deck; sys.stdout.write(cellnoise_deck.deck())" > $(BUILD)/regen/benches/cellnoise.sp
 	diff -q $(BUILD)/regen/benches/cellnoise.sp benches/cellnoise.sp
 
@@ -61,4 +69,4 @@ signoff: all
 	done; exit $$status
 
 clean:
-	rm -rf $(BUILD)/eismark_seq.vvp $(BUILD)/logic $(BUILD)/flow $(BUILD)/regen
+	rm -rf $(BUILD)/eismark_seq.vvp $(BUILD)/eismark_bench.vvp $(BUILD)/logic $(BUILD)/flow $(BUILD)/regen

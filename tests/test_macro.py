@@ -12,14 +12,17 @@ def cells(rule):
     return {(r, c): rule(r, c) for r in range(16) for c in range(16)}
 
 
-def build(bits, flip=(), drop=0, ready=True, read_data=(0xA5, 0x3C), step=0.5):
-    """An ideal macro: RESP changes just after each edge, for 256 cycles from edge 3."""
+def build(bits, flip=(), drop=0, ready=True, read_data=(0xA5, 0x3C), accesses=None, step=0.5):
+    """An ideal macro: RESP changes just after each edge, for 256 cycles from edge 3,
+    then READY, and the user's accesses on the edges after it with EN high."""
     response = macro.expected_response(bits)
     response = [bit ^ (k in flip) for k, bit in enumerate(response)]
     response = response[: len(response) - drop]
     first = 3
-    user_ns = PERIOD * (first + len(response) + 10)
-    stop = user_ns + (len(USER) + 1) * PERIOD
+    ready_cycle = first + len(response) + 2
+    user_cycle = ready_cycle + 3
+    operations = USER if accesses is None else accesses
+    stop = PERIOD * (user_cycle + len(operations) + 3)
     time = np.arange(0, stop, step)
     phase = (time % PERIOD) < PERIOD / 2
     waves = {"vdd": np.full_like(time, VDD), "clk": np.where(phase & (time >= PERIOD), VDD, 0.0)}
@@ -28,19 +31,29 @@ def build(bits, flip=(), drop=0, ready=True, read_data=(0xA5, 0x3C), step=0.5):
     valid = (index >= 0) & (index < len(response))
     waves["resp_valid"] = np.where(valid, VDD, 0.0)
     waves["resp"] = np.array([VDD * response[i] if v else 0.0 for i, v in zip(index, valid)])
-    waves["ready"] = np.where((index >= len(response) + 2) & ready, VDD, 0.0)
+    waves["ready"] = np.where((cycle >= ready_cycle) & ready, VDD, 0.0)
+    # EN and WE change on the falling edge before the edge that samples them
+    pin_cycle = np.floor((time - PERIOD / 2) / PERIOD).astype(int) + 1
+    en = np.zeros_like(time)
+    we = np.zeros_like(time)
+    for k, (op, word, data) in enumerate(operations):
+        mask = pin_cycle == user_cycle + k
+        en[mask] = VDD
+        we[mask] = VDD if op == "w" else 0.0
+    waves["en"], waves["we"] = en, we
+    reads = [k for k, (op, _, _) in enumerate(operations) if op == "r"]
     for bit in range(8):
         signal = np.zeros_like(time)
-        for k, data in zip((1, 2), read_data):
-            signal[time >= user_ns + k * PERIOD + 3.0] = VDD * ((data >> bit) & 1)
+        for k, data in zip(reads, read_data):
+            signal[time >= PERIOD * (user_cycle + k) + 3.0] = VDD * ((data >> bit) & 1)
         waves[f"cq{bit}"] = signal
-    return time, waves, user_ns
+    return time, waves
 
 
 def test_clean_macro_has_no_error():
     bits = cells(lambda r, c: (r * 5 + c) % 3 == 0)
-    time, waves, user = build(bits)
-    figures, response = macro.evaluate(time, waves, bits, user, USER, PERIOD)
+    time, waves = build(bits)
+    figures, response = macro.evaluate(time, waves, bits, USER, PERIOD)
     assert figures["errors"] == 0
     assert figures["response_bits"] == 256
     assert figures["ones_pct"] == pytest.approx(100.0 * sum(bits.values()) / 256)
@@ -56,18 +69,19 @@ def test_response_order_is_word_then_bit():
 
 def test_flipped_and_missing_bits_count():
     bits = cells(lambda r, c: (r + c) % 2)
-    time, waves, user = build(bits, flip={0, 100, 255})
-    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["response_errors"] == 3
-    time, waves, user = build(bits, drop=2)
-    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["errors"] == 2
+    time, waves = build(bits, flip={0, 100, 255})
+    assert macro.evaluate(time, waves, bits, USER, PERIOD)[0]["response_errors"] == 3
+    time, waves = build(bits, drop=2)
+    assert macro.evaluate(time, waves, bits, USER, PERIOD)[0]["errors"] == 2
 
 
 def test_ready_low_and_wrong_reads_count():
     bits = cells(lambda r, c: 1)
-    time, waves, user = build(bits, ready=False)
-    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["errors"] == 1
-    time, waves, user = build(bits, read_data=(0xA4, 0x3C))
-    assert macro.evaluate(time, waves, bits, user, USER, PERIOD)[0]["access_errors"] == 1
+    time, waves = build(bits, ready=False)
+    # no READY: one error for it, and every access is missing
+    assert macro.evaluate(time, waves, bits, USER, PERIOD)[0]["errors"] == 1 + len(USER)
+    time, waves = build(bits, read_data=(0xA4, 0x3C))
+    assert macro.evaluate(time, waves, bits, USER, PERIOD)[0]["access_errors"] == 1
 
 
 def test_garbled_file_fails(tmp_path):
@@ -87,3 +101,10 @@ def test_fingerprint_text_orders_bits_within_words():
     text = macro.fingerprint_text(response)
     assert "word 0 first: 01 80" in text
     assert "ones: 2 of 16 (12.5 %)" in text
+
+
+def test_missing_access_counts():
+    bits = cells(lambda r, c: 0)
+    time, waves = build(bits, accesses=USER[:2], read_data=(0xA5,))
+    figures = macro.evaluate(time, waves, bits, USER, PERIOD)[0]
+    assert figures["access_errors"] == 1

@@ -110,6 +110,12 @@ def save_cells(extra=()):
 
 
 def states_block(tag, sample_ns, path, start_level=0.05, after_ns=0):
+    """sample_ns is a time in ns, or a control-language value such as $&t_sample (in s)."""
+    sample = f"{sample_ns}n" if isinstance(sample_ns, (int, float)) else sample_ns
+    return _states_block(tag, sample, path, start_level, after_ns)
+
+
+def _states_block(tag, sample, path, start_level, after_ns):
     """Control lines that write one power-up's cell states to a file.
 
     Each line holds row, column, V(Q) and V(QB) at the sample time and the node split
@@ -124,8 +130,8 @@ def states_block(tag, sample_ns, path, start_level=0.05, after_ns=0):
     for r in range(ROWS):
         for c in range(COLUMNS):
             q, qb = cell_node(r, c, "q"), cell_node(r, c, "qb")
-            lines.append(f"meas tran q_{tag}_{r}_{c} find v({q}) at={sample_ns}n")
-            lines.append(f"meas tran qb_{tag}_{r}_{c} find v({qb}) at={sample_ns}n")
+            lines.append(f"meas tran q_{tag}_{r}_{c} find v({q}) at={sample}")
+            lines.append(f"meas tran qb_{tag}_{r}_{c} find v({qb}) at={sample}")
             lines.append(f"meas tran sq_{tag}_{r}_{c} find v({q}) at=$&tstart_{tag}")
             lines.append(f"meas tran sqb_{tag}_{r}_{c} find v({qb}) at=$&tstart_{tag}")
             lines.append(f"let s_{tag}_{r}_{c} = sq_{tag}_{r}_{c} - sqb_{tag}_{r}_{c}")

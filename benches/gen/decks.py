@@ -203,26 +203,92 @@ def readpower():
     return lines
 
 
-# Macro timing: the clock starts shortly before RDY at the fastest corner, and the
-# user's accesses start once READY has risen at the slowest one.
+# Macro timing: the board clock starts shortly before RDY at the fastest corner, and
+# the tester runs the user's accesses as soon as it has seen READY.
 CLOCK_NS = 8000.0
-USER_NS = CLOCK_NS + 560 * c.PERIOD_NS
 USER_OPERATIONS = [("w", 5, 0xA5), ("w", 26, 0x3C), ("r", 5, 0xA5), ("r", 26, 0x3C), ("r", 5, 0xA5)]
+STOP_NS = 20000.0         # READY and the user's accesses are over at every corner by then
 
-SEQUENCER = """* sequencer in d_cosim
-* Port order follows the module header, inputs then outputs, and a vector lands
-* most significant bit first. Both bridges switch at vdd/2.
-aseq_in [CLK EN WE A4 A3 A2 A1 A0 PORB RDY CQ7 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0]
+TESTER = """`timescale 1ns / 1ps
+
+// Bench tester for the whole-macro run, typed out by benches/gen/decks.py. It passes the
+// board clock to the macro's CLK pin, waits until READY has been seen on two rising edges,
+// then presents the user's accesses one a cycle, changing the pins on falling edges. Two
+// idle cycles after the last access it stops the clock, so the rest of the run costs the
+// simulator little.
+module eismark_tester (
+    input  logic       CLKSRC,
+    input  logic       READY,
+    output logic       CLK,
+    output logic       EN,
+    output logic       WE,
+    output logic [4:0] A,
+    output logic [7:0] D
+);
+
+    localparam int LAST_STEP = {last_step};
+
+    logic        ready_meta = 1'b0;
+    logic        ready_seen = 1'b0;
+    logic        run = 1'b1;
+    logic [3:0]  step = 4'd0;
+    logic [14:0] pins = 15'd0;
+
+    // user accesses: EN, WE, A, D
+    function automatic logic [14:0] operation(input logic [3:0] index);
+        case (index)
+{cases}
+            default: operation = 15'd0;
+        endcase
+    endfunction
+
+    assign CLK = CLKSRC & run;
+    assign {{EN, WE, A, D}} = pins;
+
+    always @(posedge CLKSRC) begin
+        ready_meta <= READY;
+        ready_seen <= ready_meta;
+    end
+
+    always @(negedge CLKSRC) begin
+        if (ready_seen && run) begin
+            pins <= operation(step);
+            if (step == LAST_STEP)
+                run <= 1'b0;
+            step <= step + 4'd1;
+        end
+    end
+
+endmodule
+"""
+
+
+def tester():
+    """The tester's Verilog, with USER_OPERATIONS as its case table."""
+    cases = []
+    for index, (op, word, data) in enumerate(USER_OPERATIONS):
+        write = 1 if op == "w" else 0
+        cases.append(f"            4'd{index}: operation = {{1'b1, 1'b{write}, 5'd{word}, 8'h{data if write else 0:02X}}};")
+    return TESTER.format(last_step=len(USER_OPERATIONS) + 1, cases="\n".join(cases)).splitlines()
+
+BENCH_IMAGE = """* sequencer and tester in one d_cosim image
+* Port order follows the module header, inputs then outputs, and a vector lands most
+* significant bit first. Both bridges switch at vdd/2. The tester starts the user's
+* accesses once it has seen READY and then stops the clock.
+aseq_in [CLK EN WE A4 A3 A2 A1 A0 PORB RDY CQ7 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 CLKSRC READY]
 + [s_clk s_en s_we s_a4 s_a3 s_a2 s_a1 s_a0 s_porb s_rdy
-+ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0] seq_adc
++ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_ready_pin] seq_adc
 aseq [s_clk s_en s_we s_a4 s_a3 s_a2 s_a1 s_a0 s_porb s_rdy
-+ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0]
-+ [s_cen s_cwe s_ca4 s_ca3 s_ca2 s_ca1 s_ca0 s_resp s_resp_valid s_ready]
-+ seq_rtl
-aseq_out [s_cen s_cwe s_ca4 s_ca3 s_ca2 s_ca1 s_ca0 s_resp s_resp_valid s_ready]
-+ [CEN_D CWE_D CA4_D CA3_D CA2_D CA1_D CA0_D RESP_D RESP_VALID_D READY_D] seq_dac
++ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_ready_pin]
++ [s_cen s_cwe s_ca4 s_ca3 s_ca2 s_ca1 s_ca0 s_resp s_resp_valid s_ready
++ t_clk t_en t_we t_a4 t_a3 t_a2 t_a1 t_a0 t_d7 t_d6 t_d5 t_d4 t_d3 t_d2 t_d1 t_d0]
++ bench_rtl
+aseq_out [s_cen s_cwe s_ca4 s_ca3 s_ca2 s_ca1 s_ca0 s_resp s_resp_valid s_ready
++ t_clk t_en t_we t_a4 t_a3 t_a2 t_a1 t_a0 t_d7 t_d6 t_d5 t_d4 t_d3 t_d2 t_d1 t_d0]
++ [CEN_D CWE_D CA4_D CA3_D CA2_D CA1_D CA0_D RESP_D RESP_VALID_D READY_D
++ CLK_T EN_T WE_T A4_T A3_T A2_T A1_T A0_T D7_T D6_T D5_T D4_T D3_T D2_T D1_T D0_T] seq_dac
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/eismark_seq.vvp"] delay=300p
+.model bench_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/eismark_bench.vvp"] delay=300p
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
 * sequencer outputs through kit buffers, as the synthesised cells would drive them
@@ -244,18 +310,13 @@ CREADY READY 0 10f
 
 def macro():
     """Core and sequencer: power-up, response, release, then writes and reads on the pins."""
-    stop = USER_NS + (len(USER_OPERATIONS) + 1) * c.PERIOD_NS
     clock = []
     time = CLOCK_NS
-    while time < stop:
+    while time < STOP_NS:
         clock += [(time, 1), (time + c.PERIOD_NS / 2, 0)]
         time += c.PERIOD_NS
-    user = c.cycles(USER_OPERATIONS, USER_NS)
-    pins = {"CLK": clock, "EN": user["CEN"], "WE": user["CWE"]}
-    for bit in range(5):
-        pins[f"A{bit}"] = user[f"CA{bit}"]
-    for bit in range(c.BITS):
-        pins[f"D{bit}"] = user[f"D{bit}"]
+    nodes = "v(vdd) v(clk) v(resp) v(resp_valid) v(ready) v(en) v(we) " + " ".join(f"v(cq{i})" for i in range(c.BITS))
+    pins = "CLK EN WE A4 A3 A2 A1 A0 D7 D6 D5 D4 D3 D2 D1 D0"
     lines = [
         "Eismark macro: core and sequencer, power-up response, then writes and reads",
         GENERATED,
@@ -263,26 +324,31 @@ def macro():
         ".param tramp=100n",
         *c.supply(),
         "",
-        "* macro pins from the tester, each through a kit buffer",
+        "* board clock, through a kit buffer into the tester",
+        c.pwl(c.waveform(clock), "CLKSRC"),
+        "XTCLKSRC CLKSRC_T 0 0 VDD VDD CLKSRC sky130_fd_sc_hd__buf_2",
+        "",
+        "* tester pins, through kit buffers",
     ]
-    for pin, events in pins.items():
-        lines.append(c.pwl(c.waveform(events), pin))
+    for pin in pins.split():
         lines.append(f"XT{pin} {pin}_T 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
-        SEQUENCER,
+        BENCH_IMAGE,
         *c.core_instance(),
         "",
         *c.save_cells(["v(xcore.vdda)", "v(porb)", "v(rdy)"]),
-        ".save v(vdd) v(clk) v(resp) v(resp_valid) v(ready) " + " ".join(f"v(cq{i})" for i in range(c.BITS)),
+        ".save " + nodes,
         "",
         ".control",
-        f"tran 2n {stop}n 0 10n",
-        *c.states_block("macro", USER_NS - 10, "macro_states.txt"),
-        f"meas tran rdy_ns when v(rdy)=0.9 rise=1",
-        "let rdy_ns = rdy_ns * 1e9",
+        f"tran 2n {STOP_NS}n 0 10n",
+        "* the cells' own states, 100 ns after RDY and before the first access",
+        "meas tran t_rdy when v(rdy)=0.9 rise=1",
+        "let t_sample = t_rdy + 100n",
+        *c.states_block("macro", "$&t_sample", "macro_states.txt"),
+        "let rdy_ns = t_rdy * 1e9",
         "echo \"rdy_ns = $&rdy_ns\"",
-        "wrdata macro.txt v(vdd) v(clk) v(resp) v(resp_valid) v(ready) " + " ".join(f"v(cq{i})" for i in range(c.BITS)),
+        "wrdata macro.txt " + nodes,
         ".endc",
         ".end",
     ]
@@ -402,6 +468,9 @@ def main(argv) -> int:
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
     for name, build in DECKS.items():
         (folder / f"{name}.sp").write_text("\n".join(build()) + "\n")
+    testers = folder / "tester"
+    testers.mkdir(exist_ok=True)
+    (testers / "eismark_tester.sv").write_text("\n".join(tester()) + "\n")
     return 0
 
 

@@ -2,8 +2,9 @@
 """Errors and ones fraction of the whole-macro bench benches/macro.sp.
 
 The response is sampled in the middle of each clock cycle, and each bit is held
-against the state of the cell that it names. The writes and reads after READY are
-held against the data written. A copy of the response goes to response.txt.
+against the state of the cell that it names. The accesses after READY are found as
+the rising clock edges with EN high, and each read is held against the data written.
+A copy of the response goes to response.txt.
 """
 
 import math
@@ -19,8 +20,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import decks  # noqa: E402
 import states  # noqa: E402
+from wrdata import WaveformError, rising_edges  # noqa: E402
+from wrdata import read_waveforms as read_wrdata  # noqa: E402
 
-COLUMNS = ["vdd", "clk", "resp", "resp_valid", "ready"] + [f"cq{i}" for i in range(common.BITS)]
+COLUMNS = ["vdd", "clk", "resp", "resp_valid", "ready", "en", "we"] + [f"cq{i}" for i in range(common.BITS)]
 RESPONSE_BITS = common.WORDS * common.BITS
 
 
@@ -30,17 +33,9 @@ class MacroError(ValueError):
 
 def read_waveforms(path: Path):
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MacroError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
-        raise MacroError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise MacroError(f"{path}: a value is not finite")
-    time = data[:, 0] * 1e9
-    if np.any(np.diff(time) <= 0):
-        raise MacroError(f"{path}: time does not rise")
-    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+        return read_wrdata(path, COLUMNS)
+    except WaveformError as error:
+        raise MacroError(str(error)) from None
 
 
 def expected_response(bits):
@@ -52,36 +47,37 @@ def expected_response(bits):
     return response
 
 
-def rising_edges(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return np.array([np.interp(threshold, clock[i:i + 2], time[i:i + 2]) for i in index])
-
-
 def level(time, signal, at, threshold):
     return int(float(np.interp(at, time, signal)) > threshold)
 
 
-def evaluate(time, waves, bits, user_ns, user_operations, period_ns):
+def evaluate(time, waves, bits, user_operations, period_ns):
     half = float(np.median(waves["vdd"])) / 2
     edges = rising_edges(time, waves["clk"], half)
     if len(edges) == 0:
         raise MacroError("the clock never rose")
-    readout = [edge for edge in edges if edge < user_ns - period_ns / 2]
     response = []
-    for edge in readout:
+    for edge in edges:
         middle = edge + period_ns / 2
         if level(time, waves["resp_valid"], middle, half):
             response.append(level(time, waves["resp"], middle, half))
     expected = expected_response(bits)
     response_errors = sum(1 for seen, want in zip(response, expected) if seen != want)
     length_errors = abs(len(response) - RESPONSE_BITS)
-    ready_errors = 1 - level(time, waves["ready"], user_ns - period_ns, half)
-    access_errors = 0
-    for index, (op, word, data) in enumerate(user_operations):
+    ready = np.nonzero(waves["ready"] > half)[0]
+    ready_errors = 0 if len(ready) else 1
+    accesses = []
+    if len(ready):
+        ready_ns = time[ready[0]]
+        accesses = [edge for edge in edges if edge > ready_ns and level(time, waves["en"], edge - 0.5, half)]
+    access_errors = abs(len(accesses) - len(user_operations))
+    for edge, (op, word, data) in zip(accesses, user_operations):
+        if level(time, waves["we"], edge - 0.5, half) != (op == "w"):
+            access_errors += 1
+            continue
         if op != "r":
             continue
-        sample = user_ns + (index + 1) * period_ns - 0.5
+        sample = edge + period_ns - 0.5
         for bit in range(common.BITS):
             if level(time, waves[f"cq{bit}"], sample, half) != (data >> bit) & 1:
                 access_errors += 1
@@ -114,7 +110,7 @@ def main() -> int:
         _, cells = states.read_states(folder / "macro_states.txt")
         bits, unresolved = states.values(cells)
         time, waves = read_waveforms(folder / "macro.txt")
-        figures, response = evaluate(time, waves, bits, decks.USER_NS, decks.USER_OPERATIONS, common.PERIOD_NS)
+        figures, response = evaluate(time, waves, bits, decks.USER_OPERATIONS, common.PERIOD_NS)
     except (OSError, states.StatesError, MacroError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1

@@ -13,34 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "gen"))
 import common  # noqa: E402
 import decks  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from wrdata import WaveformError, rising_edges  # noqa: E402
+from wrdata import read_waveforms as read_wrdata  # noqa: E402
+
 COLUMNS = ["vdd", "clk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
 SETTLE_NS = 0.2   # read data is sampled this long before the next rising edge
 
 
-class WaveformError(ValueError):
-    pass
-
-
 def read_waveforms(path: Path):
-    """wrdata columns: time and value for each saved vector, in the order of COLUMNS."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
-        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a value is not finite")
-    time = data[:, 0] * 1e9
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not rise")
-    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
-
-
-def rising_edges(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return [np.interp(threshold, clock[i:i + 2], time[i:i + 2]) for i in index]
+    return read_wrdata(path, COLUMNS)
 
 
 def last_crossing(time, signal, threshold, start, stop):

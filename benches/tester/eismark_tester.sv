@@ -1,0 +1,55 @@
+`timescale 1ns / 1ps
+
+// Bench tester for the whole-macro run, typed out by benches/gen/decks.py. It passes the
+// board clock to the macro's CLK pin, waits until READY has been seen on two rising edges,
+// then presents the user's accesses one a cycle, changing the pins on falling edges. Two
+// idle cycles after the last access it stops the clock, so the rest of the run costs the
+// simulator little.
+module eismark_tester (
+    input  logic       CLKSRC,
+    input  logic       READY,
+    output logic       CLK,
+    output logic       EN,
+    output logic       WE,
+    output logic [4:0] A,
+    output logic [7:0] D
+);
+
+    localparam int LAST_STEP = 6;
+
+    logic        ready_meta = 1'b0;
+    logic        ready_seen = 1'b0;
+    logic        run = 1'b1;
+    logic [3:0]  step = 4'd0;
+    logic [14:0] pins = 15'd0;
+
+    // user accesses: EN, WE, A, D
+    function automatic logic [14:0] operation(input logic [3:0] index);
+        case (index)
+            4'd0: operation = {1'b1, 1'b1, 5'd5, 8'hA5};
+            4'd1: operation = {1'b1, 1'b1, 5'd26, 8'h3C};
+            4'd2: operation = {1'b1, 1'b0, 5'd5, 8'h00};
+            4'd3: operation = {1'b1, 1'b0, 5'd26, 8'h00};
+            4'd4: operation = {1'b1, 1'b0, 5'd5, 8'h00};
+            default: operation = 15'd0;
+        endcase
+    endfunction
+
+    assign CLK = CLKSRC & run;
+    assign {EN, WE, A, D} = pins;
+
+    always @(posedge CLKSRC) begin
+        ready_meta <= READY;
+        ready_seen <= ready_meta;
+    end
+
+    always @(negedge CLKSRC) begin
+        if (ready_seen && run) begin
+            pins <= operation(step);
+            if (step == LAST_STEP)
+                run <= 1'b0;
+            step <= step + 4'd1;
+        end
+    end
+
+endmodule
