@@ -212,12 +212,15 @@ STOP_NS = 20000.0         # READY and the user's accesses are over at every corn
 TESTER = """`timescale 1ns / 1ps
 
 // Bench tester for the whole-macro run, typed out by benches/gen/decks.py. It passes the
-// board clock to the macro's CLK pin, waits until READY has been seen on two rising edges,
-// then presents the user's accesses one a cycle, changing the pins on falling edges. Two
-// idle cycles after the last access it stops the clock, so the rest of the run costs the
-// simulator little.
+// board clock to the macro's CLK pin from the first falling edge after the core's RDY, so
+// the sequencer sees a clock that starts just after RDY at every corner. Once READY has
+// been seen on two rising edges it presents the user's accesses one a cycle, changing the
+// pins on falling edges, and two idle cycles after the last access it stops the clock.
+// Every cycle of the core's clock costs the simulator about as much as a read, so the
+// clock runs only while the macro needs it.
 module eismark_tester (
     input  logic       CLKSRC,
+    input  logic       RDY,
     input  logic       READY,
     output logic       CLK,
     output logic       EN,
@@ -230,6 +233,7 @@ module eismark_tester (
 
     logic        ready_meta = 1'b0;
     logic        ready_seen = 1'b0;
+    logic        started = 1'b0;
     logic        run = 1'b1;
     logic [3:0]  step = 4'd0;
     logic [14:0] pins = 15'd0;
@@ -242,7 +246,7 @@ module eismark_tester (
         endcase
     endfunction
 
-    assign CLK = CLKSRC & run;
+    assign CLK = CLKSRC & started & run;
     assign {{EN, WE, A, D}} = pins;
 
     always @(posedge CLKSRC) begin
@@ -251,6 +255,8 @@ module eismark_tester (
     end
 
     always @(negedge CLKSRC) begin
+        if (RDY)
+            started <= 1'b1;
         if (ready_seen && run) begin
             pins <= operation(step);
             if (step == LAST_STEP)
@@ -273,13 +279,15 @@ def tester():
 
 BENCH_IMAGE = """* sequencer and tester in one d_cosim image
 * Port order follows the module header, inputs then outputs, and a vector lands most
-* significant bit first. Both bridges switch at vdd/2. The tester starts the user's
-* accesses once it has seen READY and then stops the clock.
-aseq_in [CLK EN WE A4 A3 A2 A1 A0 PORB RDY CQ7 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 CLKSRC READY]
+* significant bit first. Both bridges switch at vdd/2. The tester starts the macro's clock
+* after RDY, runs the user's accesses once it has seen READY and then stops the clock.
+* The looser time-step tolerance (trtol) only sets how closely the logic's edges are
+* followed; the cells' power-up is slow next to it.
+aseq_in [CLK EN WE A4 A3 A2 A1 A0 PORB RDY CQ7 CQ6 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 CLKSRC RDY READY]
 + [s_clk s_en s_we s_a4 s_a3 s_a2 s_a1 s_a0 s_porb s_rdy
-+ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_ready_pin] seq_adc
++ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_rdy_tester s_ready_pin] seq_adc
 aseq [s_clk s_en s_we s_a4 s_a3 s_a2 s_a1 s_a0 s_porb s_rdy
-+ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_ready_pin]
++ s_cq7 s_cq6 s_cq5 s_cq4 s_cq3 s_cq2 s_cq1 s_cq0 s_clksrc s_rdy_tester s_ready_pin]
 + [s_cen s_cwe s_ca4 s_ca3 s_ca2 s_ca1 s_ca0 s_resp s_resp_valid s_ready
 + t_clk t_en t_we t_a4 t_a3 t_a2 t_a1 t_a0 t_d7 t_d6 t_d5 t_d4 t_d3 t_d2 t_d1 t_d0]
 + bench_rtl
@@ -324,9 +332,8 @@ def macro():
         ".param tramp=100n",
         *c.supply(),
         "",
-        "* board clock, through a kit buffer into the tester",
-        c.pwl(c.waveform(clock), "CLKSRC"),
-        "XTCLKSRC CLKSRC_T 0 0 VDD VDD CLKSRC sky130_fd_sc_hd__buf_2",
+        "* board clock into the tester's bridge, which no analog circuit loads",
+        c.pwl(c.waveform(clock), "CLKSRC").replace("CLKSRC_T", "CLKSRC", 1),
         "",
         "* tester pins, through kit buffers",
     ]
@@ -334,6 +341,7 @@ def macro():
         lines.append(f"XT{pin} {pin}_T 0 0 VDD VDD {pin} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
+        ".options trtol=15",
         BENCH_IMAGE,
         *c.core_instance(),
         "",

@@ -12,6 +12,7 @@ module eismark_bench_top (
     input  logic       RDY,
     input  logic [7:0] CQ,
     input  logic       CLKSRC,
+    input  logic       RDY_CORE,
     input  logic       READY_PIN,
     output logic       CEN,
     output logic       CWE,
@@ -32,7 +33,7 @@ module eismark_bench_top (
     );
 
     eismark_tester tester (
-        .CLKSRC(CLKSRC), .READY(READY_PIN),
+        .CLKSRC(CLKSRC), .RDY(RDY_CORE), .READY(READY_PIN),
         .CLK(T_CLK), .EN(T_EN), .WE(T_WE), .A(T_A), .D(T_D)
     );
 

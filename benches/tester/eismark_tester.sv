@@ -1,12 +1,15 @@
 `timescale 1ns / 1ps
 
 // Bench tester for the whole-macro run, typed out by benches/gen/decks.py. It passes the
-// board clock to the macro's CLK pin, waits until READY has been seen on two rising edges,
-// then presents the user's accesses one a cycle, changing the pins on falling edges. Two
-// idle cycles after the last access it stops the clock, so the rest of the run costs the
-// simulator little.
+// board clock to the macro's CLK pin from the first falling edge after the core's RDY, so
+// the sequencer sees a clock that starts just after RDY at every corner. Once READY has
+// been seen on two rising edges it presents the user's accesses one a cycle, changing the
+// pins on falling edges, and two idle cycles after the last access it stops the clock.
+// Every cycle of the core's clock costs the simulator about as much as a read, so the
+// clock runs only while the macro needs it.
 module eismark_tester (
     input  logic       CLKSRC,
+    input  logic       RDY,
     input  logic       READY,
     output logic       CLK,
     output logic       EN,
@@ -19,6 +22,7 @@ module eismark_tester (
 
     logic        ready_meta = 1'b0;
     logic        ready_seen = 1'b0;
+    logic        started = 1'b0;
     logic        run = 1'b1;
     logic [3:0]  step = 4'd0;
     logic [14:0] pins = 15'd0;
@@ -35,7 +39,7 @@ module eismark_tester (
         endcase
     endfunction
 
-    assign CLK = CLKSRC & run;
+    assign CLK = CLKSRC & started & run;
     assign {EN, WE, A, D} = pins;
 
     always @(posedge CLKSRC) begin
@@ -44,6 +48,8 @@ module eismark_tester (
     end
 
     always @(negedge CLKSRC) begin
+        if (RDY)
+            started <= 1'b1;
         if (ready_seen && run) begin
             pins <= operation(step);
             if (step == LAST_STEP)

@@ -35,7 +35,13 @@ ordinary 32 x 8 memory.
 
 ## Results
 
+RESULTS_INTRO
+
 RESULTS_TABLE
+
+Rows that are not met yet, and parts of the specification that are not built yet, are
+listed with their reasons in signoff/pending, which CI prints. The design failures met on
+the way are described, each with its cause and fix, in doc/notes/.
 
 ## Pins
 

@@ -8,10 +8,10 @@ The header brings up VDDA, the array's own supply, at a slope set by its own bia
 |---|---|---|
 | Supply detector | A 3 Mohm res_high_po divider (0.6 uA at 1.8 V) drives DN, an nMOS of W/L 1/1.6 loaded by a 3 Mohm res_high_po RL. DET falls when DN sinks about (VDD/2)/RL, that is at one moderate-inversion nMOS threshold over the divider ratio. | divider ratio 0.46, DN threshold |
 | Hysteresis | While the supply is good, PH shorts the top 8% of the divider, which raises the tap and lowers the falling trip by 100 to 170 mV. | RT1 of 0.24 Mohm |
-| Flush timer | F charges through a 1 Mohm res_high_po onto 0.5 pF and releases PORB through a Schmitt inverter. F only charges from FEED, a buffer of the detector's "good" output, so it stays empty while the detector is unsure at low VDD. | RF x CF |
-| Delay | CD (2 pF MIM) charges from ground through RD (3.4 Mohm res_high_po) once PORB is high, into a long-channel Schmitt inverter. | RD x CD, about 6 us at typical |
+| Flush timer | F charges through a 1 Mohm res_high_po onto 0.5 pF and releases the internal PORBB through a Schmitt inverter. F only charges from FEED, a buffer of the detector's "good" output, so it stays empty while the detector is unsure at low VDD. | RF x CF |
+| Delay | CD (2 pF MIM) charges from ground through RD (3.4 Mohm res_high_po) once PORBB is low, into a long-channel Schmitt inverter. | RD x CD, about 6 us at typical |
 | Gate driver | HG is held at VDD by XHU until START, then discharged by two bias units, about 1.2 uA at typical, so HG falls and VDDA rises at I/C against the 1 pF Miller capacitor. | RB1 into the diode XMB, CM |
-| Clamp | XCL (4/0.15) holds VDDA at ground until the replica XR (1.5/0.15, against the 10/0.15 header) outruns its sink of a third of the bias current, that is when the header carries about 1.3 uA. The sink is switched off with the clamp, so REP latches high. | replica ratio, sink |
+| Clamp and PORB | XCL (4/0.15) holds VDDA at ground until the replica XR (1.5/0.15, against the 10/0.15 header) outruns its sink of a third of the bias current, that is when the header carries about 1.3 uA. The sink is switched off with the clamp, so REP latches high. PORB is the inverse of the clamp's gate, so it rises only now and FLUSH keeps the cells on their grounded bitlines through the whole dead time. | replica ratio, sink |
 | Ready | RDY rises when HG falls below about one nMOS threshold (XGLN 2/0.15 against the weak XGLP 0.42/4), gated with START. | |
 
 The bias is a resistor into a diode-connected nMOS, with no loop, so it needs no start-up circuit. The only feedback in the block is the Miller loop through the header, which the array loads as the design review foresaw.
@@ -23,7 +23,7 @@ A dip below the falling trip is caught twice. DET, on RL, follows a slow fall. A
 We chose a minimum flush of 300 ns: PORB stays low at least 300 ns after VDD is back above the rising trip, at every corner.
 
 ## Results
-Each line is one run of `benches/header.sp` (three ramps in one deck) and one of `benches/header_dip.sp` at that corner, schematic, with the 256-cell array and its replica column as load. Where a figure is printed for each ramp, the worst of the three is shown.
+Each line is one design run of `benches/header.sp` (three ramps in one deck) and one of `benches/header_dip.sp` at that corner, schematic, with the 256-cell array and its replica column as load, made with `signoff sim` before PORB was moved to the clamp. The delay and PORB-to-RDY figures are timed from the end of the flush timer, which that move did not change. The sign-off run's figures are in the README. Where a figure is printed for each ramp, the worst of the three is shown.
 
 | Corner | Rising trip (V) | Falling trip (V) | Hysteresis (mV) | Delay (us) | VDDA 10-90% (us) | Slope difference (%) | Lowest VDDA (mV) | PORB to RDY (us) | Start margin, 10 us ramp (us) | Bias (uA) | PORB low after dip (ns) | RDY fell |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
