@@ -13,14 +13,18 @@ XIDS RDYI VSS VSS VDD VDD RDYB sky130_fd_sc_hd__inv_1
 XBDS RDYB VSS VSS VDD VDD BLDIS sky130_fd_sc_hd__buf_8
 
 * access registers
-* Reset while RDY is low, so a clock parked high during power-up wakes no access.
-XFEN CK CEN RDYI VSS VSS VDD VDD ACT sky130_fd_sc_hd__dfrtp_1
-XFWE CK CWE RDYI VSS VSS VDD VDD WRQ sky130_fd_sc_hd__dfrtp_1
-XFA0 CK CA0 RDYI VSS VSS VDD VDD CAQ0 sky130_fd_sc_hd__dfrtp_1
-XFA1 CK CA1 RDYI VSS VSS VDD VDD CAQ1 sky130_fd_sc_hd__dfrtp_1
-XFA2 CK CA2 RDYI VSS VSS VDD VDD CAQ2 sky130_fd_sc_hd__dfrtp_1
-XFA3 CK CA3 RDYI VSS VSS VDD VDD CAQ3 sky130_fd_sc_hd__dfrtp_1
-XFA4 CK CA4 RDYI VSS VSS VDD VDD CAQ4 sky130_fd_sc_hd__dfrtp_1
+* Clocked only while an access is requested or still in progress, so idle cycles cost no
+* register clock power. They are reset while RDY is low, so a clock parked high during
+* power-up wakes no access.
+XAG CEN ACT VSS VSS VDD VDD AGATE sky130_fd_sc_hd__or2_1
+XACG CK AGATE VSS VSS VDD VDD ACK sky130_fd_sc_hd__dlclkp_1
+XFEN ACK CEN RDYI VSS VSS VDD VDD ACT sky130_fd_sc_hd__dfrtp_1
+XFWE ACK CWE RDYI VSS VSS VDD VDD WRQ sky130_fd_sc_hd__dfrtp_1
+XFA0 ACK CA0 RDYI VSS VSS VDD VDD CAQ0 sky130_fd_sc_hd__dfrtp_1
+XFA1 ACK CA1 RDYI VSS VSS VDD VDD CAQ1 sky130_fd_sc_hd__dfrtp_1
+XFA2 ACK CA2 RDYI VSS VSS VDD VDD CAQ2 sky130_fd_sc_hd__dfrtp_1
+XFA3 ACK CA3 RDYI VSS VSS VDD VDD CAQ3 sky130_fd_sc_hd__dfrtp_1
+XFA4 ACK CA4 RDYI VSS VSS VDD VDD CAQ4 sky130_fd_sc_hd__dfrtp_1
 XBA1 CAQ1 VSS VSS VDD VDD RA0 sky130_fd_sc_hd__buf_2
 XBA2 CAQ2 VSS VSS VDD VDD RA1 sky130_fd_sc_hd__buf_2
 XBA3 CAQ3 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__buf_2
@@ -40,7 +44,7 @@ XFD6 WCK D6 VSS VSS VDD VDD WD6 sky130_fd_sc_hd__dfxtp_1
 XFD7 WCK D7 VSS VSS VDD VDD WD7 sky130_fd_sc_hd__dfxtp_1
 
 * access phase, high while CLK is high in an access cycle
-XACC ACT CK VSS VSS VDD VDD ACCX sky130_fd_sc_hd__and2_1
+XACC ACT ACK VSS VSS VDD VDD ACCX sky130_fd_sc_hd__and2_1
 XBACC ACCX VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4
 XIACC ACC VSS VSS VDD VDD ACCB sky130_fd_sc_hd__inv_2
 XIWR WRQ VSS VSS VDD VDD RDQ sky130_fd_sc_hd__inv_1
