@@ -35,9 +35,40 @@ ordinary 32 x 8 memory.
 
 ## Results
 
-RESULTS_INTRO
+Every figure here is from the schematic (pre-layout, estimated wire loads, junction areas
+on every device), simulated in ngspice on the kit's models through `signoff`. None comes
+from an extracted layout, since no block is drawn yet, and none from the model. Two kinds
+of run made them: design runs of one bench at a time (`signoff sim signoff/eismark.toml
+BENCH --corner C`), and a whole sign-off run of commit 3a57214 (`signoff run
+signoff/eismark.toml -j 7`, started from a clean clone), in which the whole-macro runs
+stopped at their 60-minute limit before finishing. The access-register clock gate of the
+latest commit came after both, so its rows are measured again by the next whole run.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corners | Run |
+|---|---|---|---|---|
+| Checkerboard and inverse, bit errors | 0 | 0 at tt, ff_hot, fs_cold; 208 at ss_cold | tt, ff_hot, fs_cold, ss_cold (sf_hot not finished) | sign-off run |
+| Clock to read data | at most 5 ns | 1.49 (ff_hot) to 3.20 ns (ss_cold) | four corners | sign-off run |
+| Read access, stretch | at most 2.5 ns | 1.96 ns at tt, 3.20 ns at ss_cold | four corners | sign-off run |
+| Unselected wordline during accesses (own) | at most 0.1 V | 8 to 17 mV | four corners | sign-off run |
+| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0.39 to 1.17% | tt, three mismatch samples | design runs and sign-off run |
+| Repeat of one ramp, flips (own) | exactly 0 | 0 | tt | design runs and sign-off run |
+| Cells following their pull-up threshold sign (own) | at least 90% | 98.8 to 99.6% | tt | design runs and sign-off run |
+| Node split when the header starts (own) | at most 5 mV | below 0.001 mV | tt | design runs and sign-off run |
+| Ones in a power-up (ramps bench, not yet the macro) | 40 to 60% | 49.6 to 54.3% | tt | design runs and sign-off run |
+| Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five | design runs |
+| Header: detector level (own) | 1.1 to 1.5 V | 1.138 to 1.459 V | all five | design runs |
+| Header: start delay after the flush timer (own) | at least 4.5 us | 5.36 us at ff_hot | all five | design runs |
+| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.16% at worst | all five | design runs |
+| Header: lowest VDDA (own) | at least -50 mV | -0.53 mV | all five | design runs |
+| Header: flush timer to RDY (own) | at most 15 us | 11.9 us at ss_cold | all five | design runs |
+| Header: 10 us ramp start margin (own) | at least 0 | 2.5 us at ff_hot | all five | design runs |
+| Header: bias (own) | at most 5 uA | 3.0 uA at ff_hot | all five | design runs |
+| Column slice reads and writes (own) | 4 of 4 | 4 of 4 | all five | design runs |
+| Sense amplifier, 150 mV split (own) | every sample | every one of 40 samples, offset sigma 15.9 mV | tt, ss_cold, fs_cold | design runs |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | RTL | design runs |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 9.39 ns, 0.10 ns | flow's slow and fast corners | design runs |
+| Whole macro, function and ones fraction | 0 errors, 40 to 60% | not measured yet | | the sign-off run's macro runs timed out |
+| Leakage, read power, temperature flips, remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on

@@ -35,4 +35,7 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-FIGURES_TABLE
+The README's table of results lists every figure measured so far, with the run that made it
+and its corners. The datasheet's curves are not plotted yet: tools/plots.py draws the
+power-up sequence and the read butterfly from a whole sign-off run, and its output goes into
+doc/img/ once such a run has finished.
