@@ -6,8 +6,8 @@ the locked limits and the plan, and a second reading of the plan added three cas
 more case (16) was found in the first whole-core simulation and changed the power-up
 sequence, so it is entered here with the others.
 Each case below names the fix that went into the design and the bench row that
-covers it. The status is that of the latest whole sign-off run, whose figures are in
-the README's table of results.
+covers it. The status says how far the covering row has been run, as the README's table of results
+gives it (design runs of one bench, or the first whole sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ the README's table of results.
      - blocks the function
      - Pull-downs 1.7/0.3 and access devices 0.6/0.3 in the bit cell.
      - ``ramps.follow_pct``, row pullup_share (at least 90%)
-     - measured
+     - met at tt
    * - 2
      - Bitlines held at VDD during power-up charge both cell nodes through the
        access devices, and the pull-downs then split them by far more than the
@@ -33,28 +33,28 @@ the README's table of results.
      - blocks the function
      - BLDIS holds every bitline at VSS until RDY, and precharge to VDD follows.
      - ``ramps.split_mv``, row node_split (at most 5 mV)
-     - measured
+     - met at tt
    * - 3
      - Once the header conducts, its gate follows a still-rising VDD, so the VDDA
        slope depends on the board ramp.
      - blocks ramp_flips at ff_hot
      - A current-starved delay holds the header off until the board ramp is over.
      - ``header.slope_diff_pct``, own row (at most 2%), and ramp_flips
-     - measured
+     - met at all five corners in design runs before PORB moved to the clamp, and at tt after (the dip bench not rerun)
    * - 4
      - Releasing the clamp at PORB lets the Miller capacitor pull VDDA below ground
        while HG falls by a threshold.
      - blocks the power-up
      - The clamp holds VDDA until a small replica of the header starts to conduct.
      - ``header.vdda_min_mv``, own row (at least -50 mV)
-     - measured
+     - met at all five corners in design runs before PORB moved to the clamp, and at tt after (the dip bench not rerun)
    * - 5
      - Cells written with ones keep about 0.3 V after 1 us off and return the
        written data as the fingerprint.
      - blocks the function
      - FLUSH raises every wordline onto grounded bitlines while PORB is low.
      - ``remanence.unlike_pct``, own row (at most 3%)
-     - measured
+     - bench built, not yet measured
    * - 6
      - The model and the transistors compare two independently drawn arrays if the
        model takes its thresholds from block simulations.
@@ -77,7 +77,7 @@ the README's table of results.
      - Leakage is the header's drain current plus the bitline precharge currents,
        2 us after RDY, with the rest printed apart.
      - array_leakage, with ``leakage.other_ua`` beside it
-     - measured
+     - bench built, not yet measured
    * - 9
      - A delay-chain SAE timed for ss_cold lets the bitlines swing fully at typical,
        which costs most of the read power margin.
@@ -85,27 +85,27 @@ the README's table of results.
      - A replica bitline fires SAE and ends the wordline. Write data registers are
        clocked on writes only.
      - ``readpower.bl_swing_v``, own row (at most 0.5 V), and read_power
-     - measured
+     - missed at tt, the bitlines swing fully before SAE (pending)
    * - 10
      - WLEN reaches the row NORs before a new address has been predecoded, so the
        old row's wordline pulses.
      - can fail checkerboard at ss_cold
      - WLEN passes a dummy predecoder stage sized for the load of all sixteen NORs.
      - ``readwrite.wl_unselected_v``, own row (at most 0.1 V)
-     - measured
+     - met at four corners
    * - 11
      - Counting every run, CI takes 35 to 45 minutes against a 30-minute aim.
      - misses the 30-minute aim
      - Long benches start first, and faults are aimed at short benches.
      - wall time printed by CI
-     - measured
+     - missed, a whole run takes over an hour (pending)
    * - 12
      - If ``reset`` redrew the kit's mismatch, every two-run figure would compare
        different arrays.
      - would void ramp_flips, temperature_flips, model_flips
      - None needed if the sample holds.
      - ``ramps.repeat_flips``, own row (exactly 0)
-     - measured
+     - met at tt
    * - 13
      - On a 10 us board ramp the header starts while VDD is still rising, so the
        ramp again reaches the fingerprint and readout starts below the supply range.
@@ -113,7 +113,7 @@ the README's table of results.
      - The start delay is at least 4.5 us at ff_hot, longer than the rest of a 10 us
        ramp after the detector trips.
      - ``header.start_margin_us`` and ``header.delay_us``, own rows
-     - measured
+     - met at all five corners in design runs before PORB moved to the clamp, and at tt after (the dip bench not rerun)
    * - 14
      - A dip of a few nanoseconds below the detector level gives a flush just as
        short, RDY stays high and user data goes out as the fingerprint.
@@ -121,7 +121,7 @@ the README's table of results.
      - The detector's fall is latched, PORB stays low for a minimum flush time, HG
        returns to VDD and the delay stage and clamp are reset.
      - ``header.dip_porb_low_ns`` and ``header.dip_rdy_fell``, own rows
-     - measured
+     - met at all five corners in design runs before PORB moved to the clamp, and at tt after (the dip bench not rerun)
    * - 15
      - With CLK parked high through power-up, unreset access registers can wake as
        an access and open a wordline or a write while the cells resolve.
@@ -130,7 +130,7 @@ the README's table of results.
        SAE are low until RDY.
      - parked bench, CLK, EN and WE parked high from the start: ``parked.flips``
        (exactly 0), ``parked.wlen_max_v`` and ``parked.wen_max_v`` (at most 0.1 V)
-     - measured
+     - bench built, not yet measured
    * - 16
      - FLUSH ends when PORB rises, 7 us before the header starts. The falling wordlines
        kick every floating cell node 0.26 V below ground, and the nodes creep back at
@@ -140,4 +140,4 @@ the README's table of results.
      - PORB is released with the header's clamp, once the header conducts, so FLUSH
        holds the cells on grounded bitlines through the dead time.
      - ``ramps.split_mv`` (node_split) and ``ramps.follow_pct`` (pullup_share)
-     - measured
+     - met at tt
