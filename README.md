@@ -53,7 +53,7 @@ latest commit came after both, so its rows are measured again by the next whole 
 | Cells flipping between 100 ns and 2 us ramps | at most 3% | 0.39 to 1.17% | tt, three mismatch samples | design runs and sign-off run |
 | Repeat of one ramp, flips (own) | exactly 0 | 0 | tt | design runs and sign-off run |
 | Cells following their pull-up threshold sign (own) | at least 90% | 98.8 to 99.6% | tt | design runs and sign-off run |
-| Node split when the header starts (own) | at most 5 mV | below 0.001 mV | tt | design runs and sign-off run |
+| Node split when the header starts (own) | at most 5 mV | below 0.001 mV, but 5.10 mV in tt sample 2 of the sign-off run | tt | design runs and sign-off run |
 | Ones in a power-up (ramps bench, not yet the macro) | 40 to 60% | 49.6 to 54.3% | tt | design runs and sign-off run |
 | Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five | design runs |
 | Header: detector level (own) | 1.1 to 1.5 V | 1.138 to 1.459 V | all five | design runs |
