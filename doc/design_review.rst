@@ -33,7 +33,7 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - blocks the function
      - BLDIS holds every bitline at VSS until RDY, and precharge to VDD follows.
      - ``ramps.split_mv``, row node_split (at most 5 mV)
-     - met in three tt runs, 5.10 mV in one (pending)
+     - missed: up to 101 mV at ff_hot and 8 mV at ss_cold (pending)
    * - 3
      - Once the header conducts, its gate follows a still-rising VDD, so the VDDA
        slope depends on the board ramp.
@@ -140,4 +140,4 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - PORB is released with the header's clamp, once the header conducts, so FLUSH
        holds the cells on grounded bitlines through the dead time.
      - ``ramps.split_mv`` (node_split) and ``ramps.follow_pct`` (pullup_share)
-     - met in three tt runs, 5.10 mV node split in one (pending)
+     - helped at tt, where the split fell from 145 to under 0.001 mV, but missed at ff_hot and ss_cold (pending)
