@@ -57,8 +57,8 @@ XBPC PCBX VSS VSS VDD VDD PCB sky130_fd_sc_hd__buf_8
 * replica bitline
 * The precharge device restores RBL within the low half of a 50 MHz clock.
 XPRBL RBL PCB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The skewed inverter's output rises once RBL has fallen below its trip point, near 1.2 V at
-* typical, so SAE fires on a small bitline split.
+* The skewed inverter's output rises once RBL has fallen below its trip point, which the
+* strong pMOS puts above mid-supply, so SAE fires early in the bitline swing.
 XDP RBLDETB RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; strong pull-up for a high trip point
 XDN RBLDETB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak long pull-down
 XBDET RBLDETB VSS VSS VDD VDD RBLDET sky130_fd_sc_hd__buf_1
