@@ -46,16 +46,16 @@ latest commit came after both, so its rows are measured again by the next whole 
 
 | Row | Limit | Value | Corners | Run |
 |---|---|---|---|---|
-| Checkerboard and inverse, bit errors | 0 | 0 at tt, ff_hot, fs_cold; 208 at ss_cold | tt, ff_hot, fs_cold, ss_cold (sf_hot not finished) | sign-off run |
-| Clock to read data | at most 5 ns | 1.49 (ff_hot) to 3.20 ns (ss_cold) | four corners | sign-off run |
-| Read access, stretch | at most 2.5 ns | 1.96 ns at tt, 3.20 ns at ss_cold | four corners | sign-off run |
-| Unselected wordline during accesses (own) | at most 0.1 V | 8 to 17 mV | four corners | sign-off run |
-| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 (ff_hot) to 1.95% (ss_cold) | tt, ss_cold, ff_hot, two mismatch samples each | design runs and sign-off run |
-| Repeat of one ramp, flips (own) | exactly 0 | 0 | tt, ss_cold, ff_hot | design runs and sign-off run |
-| Cells following their pull-up threshold sign (own) | at least 90% | 93.0 (ff_hot) to 99.6% | tt, ss_cold, ff_hot | design runs and sign-off run |
-| Node split when the header starts (own) | at most 5 mV | below 0.001 mV to 5.1 mV at tt, 8.1 mV at ss_cold, 101 mV at ff_hot | tt, ss_cold, ff_hot | design runs and sign-off run |
-| Ones in a power-up (ramps bench, not yet the macro) | 40 to 60% | 45.7 to 54.3% | tt, ss_cold, ff_hot | design runs and sign-off run |
-| Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five | design runs |
+| Checkerboard and inverse, bit errors | 0 | 0 at tt, ff_hot, fs_cold; 208 at ss_cold, 16 at sf_hot | all five | sign-off run |
+| Clock to read data | at most 5 ns | 1.49 (ff_hot) to 3.20 ns (ss_cold) | all five | sign-off run |
+| Read access, stretch | at most 2.5 ns | 1.96 ns at tt, 3.20 ns at ss_cold | all five | sign-off run |
+| Unselected wordline during accesses (own) | at most 0.1 V | 8 to 17 mV | all five | sign-off run |
+| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 (ff_hot) to 1.95% (ss_cold) | all five, two mismatch samples each (one at sf_hot) | design runs and sign-off run |
+| Repeat of one ramp, flips (own) | exactly 0 | 0 | all five | design runs and sign-off run |
+| Cells following their pull-up threshold sign (own) | at least 90% | 89.1% at sf_hot, 93.0 to 99.6% elsewhere | all five | design runs and sign-off run |
+| Node split when the header starts (own) | at most 5 mV | below 0.001 mV to 5.1 mV at tt, about 8 mV at ss_cold and fs_cold, 21 mV at sf_hot, 101 mV at ff_hot | all five | design runs and sign-off run |
+| Ones in a power-up (ramps bench, not yet the macro) | 40 to 60% | 45.7 to 54.3% | all five | design runs and sign-off run |
+| Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five | design runs and sign-off run |
 | Header: detector level (own) | 1.1 to 1.5 V | 1.138 to 1.459 V | all five | design runs |
 | Header: start delay after the flush timer (own) | at least 4.5 us | 5.36 us at ff_hot | all five | design runs |
 | Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.16% at worst | all five | design runs |
