@@ -25,7 +25,7 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - blocks the function
      - Pull-downs 1.7/0.3 and access devices 0.6/0.3 in the bit cell.
      - ``ramps.follow_pct``, row pullup_share (at least 90%)
-     - met at tt
+     - met at four corners, 89.1% in one sf_hot sample (pending)
    * - 2
      - Bitlines held at VDD during power-up charge both cell nodes through the
        access devices, and the pull-downs then split them by far more than the
@@ -92,7 +92,7 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - can fail checkerboard at ss_cold
      - WLEN passes a dummy predecoder stage sized for the load of all sixteen NORs.
      - ``readwrite.wl_unselected_v``, own row (at most 0.1 V)
-     - met at four corners
+     - met at all five corners
    * - 11
      - Counting every run, CI takes 35 to 45 minutes against a 30-minute aim.
      - misses the 30-minute aim
@@ -105,7 +105,7 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - would void ramp_flips, temperature_flips, model_flips
      - None needed if the sample holds.
      - ``ramps.repeat_flips``, own row (exactly 0)
-     - met at tt
+     - met at all five corners
    * - 13
      - On a 10 us board ramp the header starts while VDD is still rising, so the
        ramp again reaches the fingerprint and readout starts below the supply range.
