@@ -77,7 +77,7 @@ gives it (design runs of one bench, or the first whole sign-off run).
      - Leakage is the header's drain current plus the bitline precharge currents,
        2 us after RDY, with the rest printed apart.
      - array_leakage, with ``leakage.other_ua`` beside it
-     - bench built, not yet measured
+     - measured, 1.06 uA against 1 uA (pending)
    * - 9
      - A delay-chain SAE timed for ss_cold lets the bitlines swing fully at typical,
        which costs most of the read power margin.

@@ -68,7 +68,9 @@ latest commit came after both, so its rows are measured again by the next whole 
 | Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | RTL | design runs |
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 9.39 ns, 0.10 ns | flow's slow and fast corners | design runs |
 | Whole macro, function and ones fraction | 0 errors, 40 to 60% | not measured yet | | the sign-off run's macro runs timed out |
-| Leakage, read power, temperature flips, remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
+| Array leakage | at most 1 uA | 1.055 and 1.058 uA (header drain and bitline precharge currents; 6.3 uA more for bias and periphery) | ff_hot, two samples | sign-off run |
+| Power-up flips between -5 and 85 C, stretch | at most 8% | 3.5% | tt, one sample | sign-off run |
+| Read power, remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on
