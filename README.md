@@ -69,8 +69,10 @@ latest commit came after both, so its rows are measured again by the next whole 
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 9.39 ns, 0.10 ns | flow's slow and fast corners | design runs |
 | Whole macro, function and ones fraction | 0 errors, 40 to 60% | not measured yet | | the sign-off run's macro runs timed out |
 | Array leakage | at most 1 uA | 1.055 and 1.058 uA (header drain and bitline precharge currents; 6.3 uA more for bias and periphery) | ff_hot, two samples | sign-off run |
-| Power-up flips between -5 and 85 C, stretch | at most 8% | 3.5% | tt, one sample | sign-off run |
-| Read power, remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
+| Power-up flips between -5 and 85 C, stretch | at most 8% | 3.5 and 4.3% | tt, two samples | sign-off run |
+| Read power at 50 MHz | at most 200 uW | 191.8 uW (before the access-register clock gate) | tt, two samples | sign-off run |
+| Bitline swing when SAE fires (own) | at most 0.5 V | 1.77 V | tt, two samples | sign-off run |
+| Remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on
