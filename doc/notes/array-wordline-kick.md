@@ -1,6 +1,7 @@
 # Wordline kick before the header starts
 
-In the first whole-core power-up at tt (ramps bench, two mismatch samples), the largest
+In the first whole-core power-up at tt (ramps bench, design run with `signoff sim`, schematic,
+two mismatch samples), the largest
 split between the two nodes of a cell when the header started was 145 mV, against 5 mV
 allowed, and only 91 to 94% of the cells took the value that their pull-up thresholds
 predict.

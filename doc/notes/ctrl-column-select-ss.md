@@ -1,6 +1,6 @@
 # Reads of the other column at ss_cold
 
-In the first whole sign-off run, the checkerboard bench read 26 of its 64 words wrong at
+In the first whole sign-off run (commit 3a57214, schematic), the checkerboard bench read 26 of its 64 words wrong at
 ss_cold (1.62 V, -5 C), 208 bits in all. The other four corners that finished read every
 word right. Each wrong read returned the word of the other column of the same pair, in the
 checkerboard and in its inverse. This was found by reading the bench's waveforms against the
