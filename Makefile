@@ -29,6 +29,7 @@ generated:
 	$(PYTHON) cells/gen/rowdec.py cells/rowdec.spice
 	$(PYTHON) benches/gen/decks.py
 	$(PYTHON) benches/post/cellnoise_deck.py
+	$(PYTHON) tools/ctrl_phase.py
 
 # The committed typed-out files must be what their scripts write now.
 check-generated:
@@ -43,6 +44,8 @@ check-generated:
 	diff -q $(BUILD)/regen/benches/tester/eismark_tester.sv benches/tester/eismark_tester.sv
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/post'); import cellnoise_deck; sys.stdout.write(cellnoise_deck.deck())" > $(BUILD)/regen/benches/cellnoise.sp
 	diff -q $(BUILD)/regen/benches/cellnoise.sp benches/cellnoise.sp
+	$(PYTHON) tools/ctrl_phase.py $(BUILD)/regen/ctrl_phase.sp
+	diff -q $(BUILD)/regen/ctrl_phase.sp tools/ctrl_phase.sp
 
 test:
 	$(PYTHON) -m pytest -q

@@ -44,7 +44,11 @@ XFD6 WCK D6 VSS VSS VDD VDD WD6 sky130_fd_sc_hd__dfxtp_1
 XFD7 WCK D7 VSS VSS VDD VDD WD7 sky130_fd_sc_hd__dfxtp_1
 
 * access phase, high while CLK is high in an access cycle
-XACC ACT ACK VSS VSS VDD VDD ACCX sky130_fd_sc_hd__and2_1
+* The phase starts from a delayed copy of ACK. Taken straight from ACK it rose before the
+* registers had switched, so in back-to-back accesses the selects and wordline enable
+* decoded the previous address for a moment and wrote into the other column at ss_cold.
+XACD ACK VSS VSS VDD VDD ACKD sky130_fd_sc_hd__clkdlybuf4s50_1  ; longer than flop clock to Q plus the address buffer
+XACC ACT ACKD VSS VSS VDD VDD ACCX sky130_fd_sc_hd__and2_1
 XBACC ACCX VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4
 XIACC ACC VSS VSS VDD VDD ACCB sky130_fd_sc_hd__inv_2
 XIWR WRQ VSS VSS VDD VDD RDQ sky130_fd_sc_hd__inv_1

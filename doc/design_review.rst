@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the specification,
 the locked limits and the plan, and a second reading of the plan added three cases. One
 more case (16) was found in the first whole-core simulation and changed the power-up
-sequence, so it is entered here with the others.
+sequence, and one (17) in the first whole sign-off run changed the access timing, so both are
+entered here with the others.
 Each case below names the fix that went into the design and the bench row that
 covers it. The status says how far the covering row has been run, as the README's table of results
 gives it (design runs of one bench, or the first whole sign-off run).
@@ -141,3 +142,13 @@ gives it (design runs of one bench, or the first whole sign-off run).
        holds the cells on grounded bitlines through the dead time.
      - ``ramps.split_mv`` (node_split) and ``ramps.follow_pct`` (pullup_share)
      - helped at tt, where the split fell from 145 to under 0.001 mV, but missed at ff_hot and ss_cold (pending)
+   * - 17
+     - In back-to-back accesses the access phase rose with the clock, before the
+       address registers had switched, so the selects and WLEN decoded the old
+       address for a moment and a write went into both columns of its row.
+     - blocks checkerboard at ss_cold and sf_hot
+     - The access phase starts from the clock through a kit delay buffer longer than
+       the registers' clock to Q.
+     - ``readwrite.wsel_overlap_v``, own row write_select_overlap (at most 0.1 V),
+       and checkerboard
+     - STATUS17

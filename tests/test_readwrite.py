@@ -7,7 +7,7 @@ PERIOD = 20.0
 VDD = 1.8
 
 
-def build(operations, access_ns, wrong=(), glitch=None, step=0.05):
+def build(operations, access_ns, wrong=(), glitch=None, overlap=None, step=0.05):
     """Waveforms of an ideal core whose CQ settles access_ns after each rising edge."""
     count = len(operations)
     time = np.arange(0, (count + 1) * PERIOD, step)
@@ -30,6 +30,14 @@ def build(operations, access_ns, wrong=(), glitch=None, step=0.05):
     if glitch is not None:
         row, at = glitch
         waves[f"wl{row}"][(time > at) & (time < at + 0.3)] = 0.4
+    waves["wsel0"] = np.zeros_like(time)
+    waves["wsel1"] = np.zeros_like(time)
+    for k, (op, word, _) in enumerate(operations):
+        if op == "w":
+            waves[f"wsel{word & 1}"][(time >= edges[k] + 0.5) & (time < edges[k] + PERIOD / 2)] = VDD
+    if overlap is not None:
+        column, at, level = overlap
+        waves[f"wsel{column}"][(time > at) & (time < at + 0.2)] = level
     return time, waves
 
 
@@ -63,6 +71,25 @@ def test_wrong_bits_are_counted():
 def test_unselected_wordline_level():
     time, waves = build(OPERATIONS, 2.0, glitch=(5, PERIOD * 3 + 1.0))
     assert readwrite.evaluate(time, waves, OPERATIONS, PERIOD)["wl_unselected_v"] == pytest.approx(0.4)
+
+
+def test_no_overlap_in_clean_writes():
+    time, waves = build(OPERATIONS, 2.0)
+    assert readwrite.evaluate(time, waves, OPERATIONS, PERIOD)["wsel_overlap_v"] == pytest.approx(0.0)
+
+
+def test_write_select_overlap_in_both_orders():
+    # a glitch on the other column's select while one write select is high
+    for column, word in ((1, 0), (0, 1)):
+        at = PERIOD * (word + 1) + 1.0
+        time, waves = build(OPERATIONS, 2.0, overlap=(column, at, 0.7))
+        assert readwrite.evaluate(time, waves, OPERATIONS, PERIOD)["wsel_overlap_v"] == pytest.approx(0.7)
+
+
+def test_overlap_takes_the_lower_select():
+    time, waves = build(OPERATIONS, 2.0, overlap=(1, PERIOD + 1.0, 0.5))
+    waves["wsel0"][:] = np.minimum(waves["wsel0"], 0.3)
+    assert readwrite.evaluate(time, waves, OPERATIONS, PERIOD)["wsel_overlap_v"] == pytest.approx(0.3)
 
 
 def test_no_changing_read_fails():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bit errors, clock-to-data access time and unselected wordline level of benches/readwrite.sp."""
+"""Bit errors, clock-to-data access time, unselected wordline level and write select overlap of benches/readwrite.sp."""
 
 import math
 import os
@@ -18,7 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import WaveformError, rising_edges  # noqa: E402
 from wrdata import read_waveforms as read_wrdata  # noqa: E402
 
-COLUMNS = ["vdd", "clk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
+COLUMNS = (["vdd", "clk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
+           + ["wsel0", "wsel1"])
 SETTLE_NS = 0.2   # read data is sampled this long before the next rising edge
 
 
@@ -75,7 +76,11 @@ def evaluate(time, waves, operations, period_ns):
                 access.append(crossing - edge)
     if not access:
         raise WaveformError("no read changed any bit, so no access time was measured")
-    return {"bit_errors": bit_errors, "access_ns": max(access), "wl_unselected_v": unselected}
+
+    # both write selects up at once writes one word into both columns of its row
+    overlap = float(np.minimum(waves["wsel0"], waves["wsel1"]).max())
+    return {"bit_errors": bit_errors, "access_ns": max(access), "wl_unselected_v": unselected,
+            "wsel_overlap_v": overlap}
 
 
 def main() -> int:

@@ -24,7 +24,8 @@ module eismark_bench_top (
     output logic       T_EN,
     output logic       T_WE,
     output logic [4:0] T_A,
-    output logic [7:0] T_D
+    output logic [7:0] T_D,
+    output logic       T_DONE
 );
 
     eismark_seq sequencer (
@@ -34,7 +35,7 @@ module eismark_bench_top (
 
     eismark_tester tester (
         .CLKSRC(CLKSRC), .RDY(RDY_CORE), .READY(READY_PIN),
-        .CLK(T_CLK), .EN(T_EN), .WE(T_WE), .A(T_A), .D(T_D)
+        .CLK(T_CLK), .EN(T_EN), .WE(T_WE), .A(T_A), .D(T_D), .DONE(T_DONE)
     );
 
 endmodule

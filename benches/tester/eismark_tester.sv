@@ -4,7 +4,8 @@
 // board clock to the macro's CLK pin from the first falling edge after the core's RDY, so
 // the sequencer sees a clock that starts just after RDY at every corner. Once READY has
 // been seen on two rising edges it presents the user's accesses one a cycle, changing the
-// pins on falling edges, and two idle cycles after the last access it stops the clock.
+// pins on falling edges, and two idle cycles after the last access it stops the clock and
+// raises DONE, which ends the simulation.
 // Every cycle of the core's clock costs the simulator about as much as a read, so the
 // clock runs only while the macro needs it.
 module eismark_tester (
@@ -15,7 +16,8 @@ module eismark_tester (
     output logic       EN,
     output logic       WE,
     output logic [4:0] A,
-    output logic [7:0] D
+    output logic [7:0] D,
+    output logic       DONE
 );
 
     localparam int LAST_STEP = 6;
@@ -41,6 +43,7 @@ module eismark_tester (
 
     assign CLK = CLKSRC & started & run;
     assign {EN, WE, A, D} = pins;
+    assign DONE = !run;
 
     always @(posedge CLKSRC) begin
         ready_meta <= READY;

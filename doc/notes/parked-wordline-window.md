@@ -1,0 +1,26 @@
+# Parked clock bench read WLEN during the board ramp
+
+The first runs of the parked bench (design runs, `signoff sim signoff/eismark.toml parked
+--corner tt --samples 2`, schematic) gave 0.41 and 0.47 V of WLEN against the 0.1 V of the
+own row parked_clock_wordline. Both peaks were at 40 ns, in the first half of the 100 ns
+board ramp, where VDD is near 0.7 V and the kit gates are barely working.
+
+## Cause
+
+The bench took the highest WLEN over the whole run. While PORB is low, FLUSH raises every
+wordline onto grounded bitlines by design, so a wordline enable at that time changes
+nothing. The case that the row guards is a register that wakes as an access and opens a
+wordline after FLUSH has fallen, while the cells resolve.
+
+## Fix
+
+WLEN and WEN are now taken from the rise of PORB, which ends FLUSH, to the end of the run.
+The whole run's peaks are still printed beside them (`wlen_ramp_v`, `wen_ramp_v`). In the
+rerun of both tt samples WLEN stayed below 0.3 mV and WEN below 0.4 mV after PORB rose.
+
+The same runs gave one cell of 512 that powered up differently with the pins parked high
+than in the quiet power-up of the same sample (row 1, column 15 of sample 2). Its two
+nodes were 0.08 mV apart when the header started, the same in both runs, and the parked
+pins moved the header start by 2.5 ns. The cell's pull-up threshold difference was not
+read, so whether it sits close enough to its balance point to take either value from so
+small a change is not shown yet. The row parked_clock_flips stays open.
