@@ -77,7 +77,8 @@ Xrdy_seq rdy 0 0 vdd vdd rdy_seq sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(vdda) v(porb) v(rdy) v(xhdr.hg) v(xhdr.dc)
-tran 10n 19.5u
+* PORB rises again only when the restarted header conducts, up to 10 us after the dip
+tran 10n 32u
 meas tran vdd_final find v(vdd) at=17.9u
 let half = 0.5*vdd_final
 let near_top = 0.9*vdd_final
