@@ -37,42 +37,51 @@ ordinary 32 x 8 memory.
 
 Every figure here is from the schematic (pre-layout, estimated wire loads, junction areas
 on every device), simulated in ngspice on the kit's models through `signoff`. None comes
-from an extracted layout, since no block is drawn yet, and none from the model. Two kinds
-of run made them: design runs of one bench at a time (`signoff sim signoff/eismark.toml
-BENCH --corner C`), and a whole sign-off run of commit 3a57214 (`signoff run
-signoff/eismark.toml -j 7`, started from a clean clone), in which the whole-macro runs
-stopped at their 60-minute limit before finishing. The access-register clock gate of the
-latest commit came after both, so its rows are measured again by the next whole run.
+from an extracted layout, since no block is drawn yet, and none from the model. Unless the
+table says otherwise, a figure comes from the whole sign-off run of commit cd46de1 (CI,
+`signoff run signoff/eismark.toml -j 7` on a clean clone, 4216 s). The dip rows come from
+design runs of commit f9bcab5 (`signoff sim signoff/eismark.toml header_dip --corner C`),
+whose only change to a bench was to run the dip bench until PORB rises again.
 
-| Row | Limit | Value | Corners | Run |
-|---|---|---|---|---|
-| Checkerboard and inverse, bit errors | 0 | 0 at tt, ff_hot, fs_cold; 208 at ss_cold, 16 at sf_hot | all five | sign-off run |
-| Clock to read data | at most 5 ns | 1.49 (ff_hot) to 3.20 ns (ss_cold) | all five | sign-off run |
-| Read access, stretch | at most 2.5 ns | 1.96 ns at tt, 3.20 ns at ss_cold | all five | sign-off run |
-| Unselected wordline during accesses (own) | at most 0.1 V | 8 to 17 mV | all five | sign-off run |
-| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 (ff_hot) to 1.95% (ss_cold) | all five, two mismatch samples each (one at sf_hot) | design runs and sign-off run |
-| Repeat of one ramp, flips (own) | exactly 0 | 0 | all five | design runs and sign-off run |
-| Cells following their pull-up threshold sign (own) | at least 90% | 89.1% at sf_hot, 93.0 to 99.6% elsewhere | all five | design runs and sign-off run |
-| Node split when the header starts (own) | at most 5 mV | below 0.001 mV to 5.1 mV at tt, about 8 mV at ss_cold and fs_cold, 21 mV at sf_hot, 101 mV at ff_hot | all five | design runs and sign-off run |
-| Ones in a power-up (ramps bench, not yet the macro) | 40 to 60% | 45.7 to 54.3% | all five | design runs and sign-off run |
-| Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five | design runs and sign-off run |
-| Header: detector level (own) | 1.1 to 1.5 V | 1.138 to 1.459 V | all five | design runs |
-| Header: start delay after the flush timer (own) | at least 4.5 us | 5.36 us at ff_hot | all five | design runs |
-| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.16% at worst | all five | design runs |
-| Header: lowest VDDA (own) | at least -50 mV | -0.53 mV | all five | design runs |
-| Header: flush timer to RDY (own) | at most 15 us | 11.9 us at ss_cold | all five | design runs |
-| Header: 10 us ramp start margin (own) | at least 0 | 2.5 us at ff_hot | all five | design runs |
-| Header: bias (own) | at most 5 uA | 3.0 uA at ff_hot | all five | design runs |
-| Column slice reads and writes (own) | 4 of 4 | 4 of 4 | all five | design runs |
-| Sense amplifier, 150 mV split (own) | every sample | every one of 40 samples, offset sigma 15.9 mV | tt, ss_cold, fs_cold | design runs |
-| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | RTL | design runs |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 9.39 ns, 0.10 ns | flow's slow and fast corners | design runs |
-| Whole macro, function and ones fraction | 0 errors, 40 to 60% | not measured yet | | the sign-off run's macro runs timed out |
-| Array leakage | at most 1 uA | 1.055 and 1.058 uA (header drain and bitline precharge currents; 6.3 uA more for bias and periphery) | ff_hot, two samples | sign-off run |
-| Power-up flips between -5 and 85 C, stretch | at most 8% | 3.5 and 4.3% | tt, two samples | sign-off run |
-| Read power at 50 MHz | at most 200 uW | 191.8 uW (before the access-register clock gate) | tt, two samples | sign-off run |
-| Bitline swing when SAE fires (own) | at most 0.5 V | 1.77 V | tt, two samples | sign-off run |
-| Remanence, parked clock | see the specification | not measured yet | | the sign-off run had not reached them |
+| Row | Limit | Value | Corners |
+|---|---|---|---|
+| Whole macro: response bits unlike the cells, plus write and read errors | 0 | 0 in every sample | all five, two mismatch samples each |
+| Ones in the power-up response (macro) | 40 to 60% | 46.9 and 48.0% at tt (44.1 to 47.7% at the other corners) | tt, two samples |
+| Checkerboard and inverse, bit errors | 0 | 0 | all five |
+| Clock to read data | at most 5 ns | 1.81 (ff_hot) to 3.86 ns (ss_cold) | all five |
+| Read access, stretch | at most 2.5 ns | 2.37 ns at tt and 1.81 ns at ff_hot met, 2.92 to 3.86 ns elsewhere | all five |
+| Unselected wordline during accesses (own) | at most 0.1 V | 7.6 to 16.7 mV | all five |
+| Both write selects up at once (own) | at most 0.1 V | 10.6 to 22.3 mV | all five |
+| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 to 1.17% | all five, two samples each |
+| Repeat of one ramp, flips (own) | exactly 0 | 0 | all five, two samples each |
+| Cells following their pull-up threshold sign (own) | at least 90% | 87.9 and 90.2% at sf_hot, 93.8 to 100% elsewhere | all five, two samples each |
+| Node split when the header starts (own) | at most 5 mV | 0.0004 and 0.48 mV at tt, 6.4 to 7.0 mV at ss_cold and fs_cold, 15 and 17 mV at sf_hot, 90 and 95 mV at ff_hot | all five, two samples each |
+| Ones in a power-up (ramps bench) | 40 to 60% | 44.5 to 53.1% | all five, two samples each |
+| Read static noise margin | at least 150 mV | 369 (sf_hot) to 467 mV | all five |
+| Header: detector level (own) | 1.1 to 1.5 V | 1.138 to 1.459 V | all five |
+| Header: detector hysteresis (own) | at least 50 mV | 109 to 165 mV | all five |
+| Header: start delay after the flush timer (own) | at least 4.5 us | 5.37 us at ff_hot, up to 9.43 us | all five |
+| Header: 10 us ramp start margin (own) | at least 0 | 2.51 us at ff_hot, up to 9.10 us | all five |
+| Header: VDDA 10 to 90% rise (own) | 0.5 to 3 us | 1.03 to 1.79 us | all five |
+| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.16% at worst | all five |
+| Header: lowest VDDA (own) | at least -50 mV | -0.54 mV | all five |
+| Header: flush timer to RDY (own) | at most 15 us | 7.09 to 11.91 us (ss_cold) | all five |
+| Header: bias (own) | at most 5 uA | 1.82 to 3.01 uA (ff_hot) | all five |
+| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.80 (ff_hot) to 10.12 us, design runs | all five |
+| Header: RDY falls after the dip (own) | it falls | it fell at every corner, design runs | all five |
+| Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0.39% | tt, two samples |
+| Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 1 cell | tt, two samples |
+| Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | below 0.3 and 0.4 mV | tt, two samples |
+| Column slice reads and writes (own) | 4 of 4 | 4 of 4 | all five |
+| Sense amplifier, 150 mV split (own) | every sample | every sample | tt, ss_cold, fs_cold |
+| Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time | tt, ss_cold |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 | RTL |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 9.39 ns, 0.10 ns | flow's slow and fast corners |
+| Array leakage | at most 1 uA | 1.056 and 1.058 uA (6.2 uA more for bias and periphery, printed apart) | ff_hot, two samples |
+| Power-up flips between -5 and 85 C, stretch | at most 8% | 1.6 and 3.9% | tt, two samples |
+| Read power at 50 MHz | at most 200 uW | 193.8 and 194.0 uW | tt, two samples |
+| Bitline swing when SAE fires (own) | at most 0.5 V | 1.75 and 1.76 V | tt, two samples |
+| Model's flip fraction against transistors | within 4 points | not built yet | |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on
@@ -102,6 +111,7 @@ the way are described, each with its cause and fix, in doc/notes/.
 | model/ | the power-up and aging model |
 | flow/ | the sequencer's OpenROAD flow |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tools/, tables/ | the sizing sweeps and their tables, the datasheet plots, and design decks run outside sign-off (tools/design.toml) |
 | doc/ | the design review table, the datasheet and notes on design failures |
 
 ## Building and testing
@@ -113,10 +123,10 @@ means that everything that failed is on the list in signoff/pending.
 On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog and OpenROAD:
 
 ```
-make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit response and ones fraction (about an hour)
+make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit response and ones fraction (about 20 minutes)
 make check         # builds everything from source and runs the tests
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which takes the
-better part of an hour. CI (.ci/run) runs `make check` and then `make signoff`, and
+`make signoff` runs `signoff run` on every configuration in signoff/, which took 70 minutes
+with seven runs at once in the last CI run. CI (.ci/run) runs `make check` and then `make signoff`, and
 prints signoff/pending.

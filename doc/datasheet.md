@@ -35,7 +35,30 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-The README's table of results lists every figure measured so far, with the run that made it
-and its corners. The datasheet's curves are not plotted yet: tools/plots.py draws the
-power-up sequence and the read butterfly from a whole sign-off run, and its output goes into
-doc/img/ once such a run has finished.
+The figures below come from the whole sign-off run of commit cd46de1 (CI on a clean clone,
+schematic). The README's table of results lists every row, with its corners.
+
+| Figure | Value | Conditions |
+|---|---|---|
+| Ones in the power-up response | 46.9 and 48.0% | macro, tt, two mismatch samples |
+| Cells changing value between 100 ns and 2 us board ramps | 0 to 1.17% | all five corners, two samples each |
+| Cells changing value between -5 and 85 C | 1.6 and 3.9% | tt, two samples |
+| Clock to read data | 1.81 to 3.86 ns | ff_hot to ss_cold |
+| Read static noise margin | 369 mV at worst | sf_hot |
+| Read power at 50 MHz | 194 uW | tt |
+| Array leakage | 1.06 uA | ff_hot, 1.98 V, 85 C |
+| End of the flush timer to RDY | 7.1 to 11.9 us | all five corners |
+| Readout, RDY to READY | 260 clock cycles | any corner |
+
+The power-up below shows the sequence at tt. PORB rises with the header's first conduction,
+VDDA then rises at about 1 V/us whatever the board ramp, and RDY follows once HG is near
+ground.
+
+![Power-up, tt, sample 1 of the ramps bench](img/powerup.png)
+
+The read butterfly of the bit cell, with its wordline at VDD and both bitlines precharged,
+gives the read static noise margin (454 mV at tt).
+
+![Read butterfly, tt](img/butterfly.png)
+
+Both plots are drawn by tools/plots.py from the run folder of that sign-off run.

@@ -1,7 +1,8 @@
 # First read after a write latched the wrong side at ss_cold
 
-After the access-phase fix in ctrl, the checkerboard bench at ss_cold (commit before the
-Gear change, schematic, `signoff sim signoff/eismark.toml readwrite --corner ss_cold`) still
+After the access-phase fix in ctrl, the checkerboard bench at ss_cold (the working tree
+between commits 6efa8e9 and 612cb05, before the Gear change, schematic, `signoff sim
+signoff/eismark.toml readwrite --corner ss_cold`) still
 read one word wrong, all eight bits. It was the first read of the inverse pattern, which
 follows 32 writes. A six-cycle debug deck at ss_cold showed the same on its first read after
 a write.
@@ -21,4 +22,6 @@ The clocked benches (readwrite, readpower and macro) now integrate with Gear
 (`.options method=gear`). The debug deck then read every word right, and so did the same
 deck with the trapezoidal rule and a tight time-step tolerance (`trtol=1`), which took 2.5
 times as many points in the access window against 1.6 times for Gear. The power-up benches
-keep the trapezoidal rule, on which their figures were first measured.
+keep the trapezoidal rule, on which their figures were first measured. With Gear the
+checkerboard read every word right at all five corners in the whole sign-off run of commit
+cd46de1.

@@ -34,4 +34,6 @@ to 600 ps of access time. Four shorter delay cells (dlygate4sd1, dlygate4sd2, cl
 and clkdlybuf4s25) left only 35 to 136 ps.
 
 The readwrite bench now also prints the highest level of both write selects at once
-(`wsel_overlap_v`), which the own row write_select_overlap holds to 0.1 V.
+(`wsel_overlap_v`), which the own row write_select_overlap holds to 0.1 V. In the whole
+sign-off run of commit cd46de1 (schematic) the checkerboard read every word right at all
+five corners, with 10.6 to 22.3 mV of overlap and 1.81 to 3.86 ns of access time.

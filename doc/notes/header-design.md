@@ -37,6 +37,8 @@ The delay is shortest at ff_hot after a 100 ns ramp. After a 10 us ramp it is lo
 
 The dip bench drops VDD to 1.0 V for 8 ns (1 ns edges) at 18 us, after RDY at every corner. HG is back near VDD within 19 to 34 ns and VDDA below 50 mV within 17 to 24 ns, and CD is emptied. With the lumped load we also dipped to 0 V and to 50 mV under each corner's falling trip, and every one gave the whole flush.
 
+Since PORB moved to the clamp, PORB stays low after a dip until the restarted header conducts again, so the table's PORB-low figures (439 to 726 ns) are those of the old release. The dip bench now runs to 32 us, and its design runs after the move (`signoff sim signoff/eismark.toml header_dip --corner C`, commit f9bcab5, schematic) gave PORB low for 5.80 us at ff_hot to 10.12 us at ss_cold, RDY falling at every corner, HG back within 18 to 34 ns and VDDA below 50 mV within 17 to 24 ns.
+
 ## Open points
 
 The static bias counts everything the header's VDD pin draws less what it hands to VDDA, averaged over 2 to 3 us after RDY. About 0.3 uA of it at ff_hot is the dip detector's reservoir, which the lvt pMOS draws down to one threshold above the tap.
