@@ -21,6 +21,10 @@ rerun of both tt samples WLEN stayed below 0.3 mV and WEN below 0.4 mV after POR
 The same runs gave one cell of 512 that powered up differently with the pins parked high
 than in the quiet power-up of the same sample (row 1, column 15 of sample 2). Its two
 nodes were 0.08 mV apart when the header started, the same in both runs, and the parked
-pins moved the header start by 2.5 ns. The cell's pull-up threshold difference was not
-read, so whether it sits close enough to its balance point to take either value from so
-small a change is not shown yet. The row parked_clock_flips stays open.
+pins moved the header start by 2.5 ns. The ramps bench of the same sample in the whole
+sign-off run of commit cd46de1 draws the same mismatch (its first power-up matches the quiet
+one cell for cell), and its pull-up thresholds show why: this cell's two pull-ups differ by
+0.10 mV, the smallest difference of the 256 cells and 0.003 sigma of the difference. It is
+also one of the two cells of that sample that changed value between the 100 ns and 2 us
+board ramps. So the parked pins did not disturb the power-up through the access path, and
+the flip is the coin toss of a balanced cell. The row parked_clock_flips stays open.
