@@ -100,7 +100,7 @@ gives it.
      - misses the 30-minute aim
      - Long benches start first, and faults are aimed at short benches.
      - wall time printed by CI
-     - missed, the last whole run took 70 minutes (pending)
+     - missed, the whole runs took 70 and 74 minutes (pending)
    * - 12
      - If ``reset`` redrew the kit's mismatch, every two-run figure would compare
        different arrays.

@@ -127,6 +127,6 @@ make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit respon
 make check         # builds everything from source and runs the tests
 ```
 
-`make signoff` runs `signoff run` on every configuration in signoff/, which took 70 minutes
-with seven runs at once in the last CI run. CI (.ci/run) runs `make check` and then `make signoff`, and
+`make signoff` runs `signoff run` on every configuration in signoff/, which took 74 minutes
+with seven runs at once in the CI run of commit f9bcab5, whose verdict was SIGNOFF OPEN. CI (.ci/run) runs `make check` and then `make signoff`, and
 prints signoff/pending.
