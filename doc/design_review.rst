@@ -7,9 +7,8 @@ more case (16) was found in the first whole-core simulation and changed the powe
 sequence, and one (17) in the first whole sign-off run changed the access timing, so both are
 entered here with the others.
 Each case below names the fix that went into the design and the bench row that
-covers it. The status is that of the covering row in the whole sign-off run of commit cd46de1, and for
-the dip rows of case 14 in the design runs that followed it, as the README's table of results
-gives it.
+covers it. The status is that of the covering row in the whole sign-off run of commit f9bcab5,
+as the README's table of results gives it.
 
 .. list-table::
    :header-rows: 1

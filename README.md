@@ -37,11 +37,11 @@ ordinary 32 x 8 memory.
 
 Every figure here is from the schematic (pre-layout, estimated wire loads, junction areas
 on every device), simulated in ngspice on the kit's models through `signoff`. None comes
-from an extracted layout, since no block is drawn yet, and none from the model. Unless the
-table says otherwise, a figure comes from the whole sign-off run of commit cd46de1 (CI,
-`signoff run signoff/eismark.toml -j 7` on a clean clone, 4216 s). The dip rows come from
-design runs of commit f9bcab5 (`signoff sim signoff/eismark.toml header_dip --corner C`),
-whose only change to a bench was to run the dip bench until PORB rises again.
+from an extracted layout, since no block is drawn yet, and none from the model. The figures
+come from the whole sign-off run of commit f9bcab5 (CI, `signoff run signoff/eismark.toml
+-j 7` on a clean clone, verdict SIGNOFF OPEN). Every figure but the two dip rows was the
+same, to the last digit, in the run of commit cd46de1 before it, whose dip bench stopped
+too early to measure.
 
 | Row | Limit | Value | Corners |
 |---|---|---|---|
@@ -67,8 +67,8 @@ whose only change to a bench was to run the dip bench until PORB rises again.
 | Header: lowest VDDA (own) | at least -50 mV | -0.54 mV | all five |
 | Header: flush timer to RDY (own) | at most 15 us | 7.09 to 11.91 us (ss_cold) | all five |
 | Header: bias (own) | at most 5 uA | 1.82 to 3.01 uA (ff_hot) | all five |
-| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.80 (ff_hot) to 10.12 us, design runs | all five |
-| Header: RDY falls after the dip (own) | it falls | it fell at every corner, design runs | all five |
+| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.80 (ff_hot) to 10.12 us | all five |
+| Header: RDY falls after the dip (own) | it falls | it fell at every corner | all five |
 | Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0.39% | tt, two samples |
 | Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 1 cell | tt, two samples |
 | Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | below 0.3 and 0.4 mV | tt, two samples |

@@ -35,8 +35,8 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-The figures below come from the whole sign-off run of commit cd46de1 (CI on a clean clone,
-schematic). The README's table of results lists every row, with its corners.
+The figures below come from the whole sign-off runs of commits cd46de1 and f9bcab5 (CI on a
+clean clone, schematic), which gave the same figures. The README's table of results lists every row, with its corners.
 
 | Figure | Value | Conditions |
 |---|---|---|
