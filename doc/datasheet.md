@@ -61,4 +61,4 @@ gives the read static noise margin (454 mV at tt).
 
 ![Read butterfly, tt](img/butterfly.png)
 
-Both plots are drawn by tools/plots.py from the run folder of that sign-off run.
+Both plots are drawn by tools/plots.py from the run folder of the run of commit cd46de1.
