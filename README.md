@@ -123,7 +123,7 @@ means that everything that failed is on the list in signoff/pending.
 On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog and OpenROAD:
 
 ```
-make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit response and ones fraction (about 20 minutes)
+make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit response and ones fraction (about 25 minutes)
 make check         # builds everything from source and runs the tests
 ```
 
