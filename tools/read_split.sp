@@ -341,16 +341,16 @@ XRL4 VDD RWL VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.
 
 * wordline return
 * When FLUSH falls before RDY, all sixteen wordlines discharge through the limiter, about
-* 1.3 pF in 1.5 us, so the access devices' channel charge drains to the grounded bitlines
+* 1.3 pF in 3 us, so the access devices' channel charge drains to the grounded bitlines
 * and not into the cells. The footer takes over once RDY is high, so an accessed wordline
 * falls in under 0.1 ns.
 XFOOT RET RDY VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide, since every idle wordline follows RET as a read ends
-XLIM RET VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; half the diode, about 1.5 uA
+XLIM RET VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a quarter of the diode, about 0.75 uA
 
 * limiter bias, off once RDY is high
 XBSW NR RDY VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR NR VB VSS sky130_fd_pr__res_high_po w=0.35 l=460  ; about 400 kohm, 3 uA into the diode
-XBD VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; long, so the mirror holds as RET falls
+XBD VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.0 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; long, so the mirror holds as RET falls
 
 * wire loads, about 50 um of metal each
 Cpl0 PLB0 VSS 7f
