@@ -2,11 +2,11 @@
 
 When FLUSH ends, the sixteen wordlines fall through the row decoder's shared limiter, which now
 sinks a quarter of its bias diode's current (about 0.75 uA) instead of half. A wordline takes
-about 3 us to reach ground instead of about 1.5 us. The last part of that fall is what kicks
-the cell nodes below ground, and with the slower fall the kick is smaller and leaves the two
-nodes of a cell closer together when the header starts. This closed node_split (at most 5 mV
-when VDDA first passes 50 mV) at ff_hot, where the whole sign-off run of b7e10f4 had missed it
-at 4.47 and 5.57 mV (schematic, samples 1 and 2).
+about 3 us to reach ground instead of about 1.5 us. The last part of that fall is what kicks the
+cell nodes below ground, and with the slower fall the kick is smaller and leaves the two nodes
+of a cell closer together when the header starts. This closed node_split (at most 5 mV when VDDA
+first passes 50 mV) at ff_hot, where the whole sign-off run of b7e10f4 had missed it at 4.47 and
+5.57 mV (schematic, samples 1 and 2).
 
 ## Cause
 
@@ -23,9 +23,9 @@ We found this with a single-cell stand-in, `tools/cell_split.sp` (schematic, kit
 1.98 V and 85 C, no mismatch). The wordline falls linearly in 1.4 us from the end of the flush,
 the bitlines are at ground, VDDA sits at 0.2 mV until the header starts 5.4 us after the flush
 and then rises at 1.5 V/us. The deck offsets one device's delvto at a time by +10 mV and prints
-the split when VDDA passes 50 mV. The node is at -18.3 mV when the wordline is down and at
--5.1 mV at the sample point, against a mean of -5.1 and -4.9 mV over the 256 cells in the whole
-run (ramp_a.txt).
+the split when VDDA passes 50 mV. The node is at -18.3 mV when the wordline is down and at -5.1
+mV at the sample point, against a mean of -5.1 and -4.9 mV over the 256 cells in samples 1 and 2
+of the whole run (ramp_a.txt).
 
 | Device | Threshold sigma (mV) | Split for +10 mV (mV) | Share of split variance |
 |---|---|---|---|
@@ -33,22 +33,24 @@ run (ramp_a.txt).
 | Pull-down, nfet_01v8 1.7/0.3 | 7.0 | -0.22 | 2% |
 | Access, nfet_01v8 0.6/0.3 | 17.2 | -0.55 | 65% |
 
-A positive split means Q above QB, and each device is the one on the Q side. With the
-thresholds' sigmas, the split has 1.64 mV of sigma and a correlation of 0.58 with the pull-up
-difference. The whole run gave 1.71 and 1.75 mV with correlations of 0.49 and 0.55, so the
-stand-in accounts for the row. The access devices set the part that does not follow the
-pull-ups, through the kick. With +10 mV on the Q access device, 0.41 mV of the 0.55 mV split is
-there as soon as the wordline reaches ground, and the rest builds up during the dead time.
+A positive split means Q above QB, and each device is the one on the Q side. A larger delvto
+makes the nMOS weaker and the pMOS stronger. With the thresholds' sigmas, the split has 1.64 mV
+of sigma and a correlation of 0.58 with the pull-up difference. The whole run gave 1.71 and 1.75
+mV with correlations of 0.49 and 0.55, so the stand-in accounts for the row. The access devices
+set the part that does not follow the pull-ups, through the kick. With +10 mV on the Q access
+device, 0.41 mV of the 0.55 mV split is there as soon as the wordline reaches ground, and the
+rest builds up during the dead time.
 
-The same deck gives 0.92 mV of sigma at tt (whole run 0.93 mV) and 1.65 mV at sf_hot (whole run
-1.62 mV), nearly all from the access devices at both corners, since the pull-ups are too weak
-there to recharge the kicked nodes. This is the nMOS split that Node split at the header start
-away from tt expected, and the correlation near zero that it reports at the other corners.
+With each corner's supply, temperature and start delay, the same deck gives 0.92 mV of sigma at
+tt (0.93 mV in sample 1 of the whole run) and 1.65 mV at sf_hot (1.62 mV), nearly all from the
+access devices at both corners, since the pull-ups are too weak there to recharge the kicked
+nodes. This is the nMOS split that Node split at the header start away from tt expected, and the
+correlation near zero that it reports at the other corners.
 
 ## Fix
 
-The stand-in showed which knobs move the split at ff_hot (sigma over 256 cells, from the
-sensitivities above):
+The stand-in showed which knobs move the split at ff_hot. Each sigma below is computed from the
+six devices' sensitivities and threshold sigmas, as above:
 
 | Change in the stand-in | Split sigma at ff_hot (mV) |
 |---|---|
@@ -62,17 +64,23 @@ sensitivities above):
 
 Only a slower fall helps within the rows. A wordline held at 0.2 V ties the nodes to their
 bitlines and removes the split, but it breaks wordline_margin (every wordline below 50 mV at
-least 2 us before VDDA passes 50 mV), and in a full ramp it gives the access devices a weight of
-0.22 at ff_hot and 0.66 at sf_hot against the pull-ups in the cell's power-up value, which would
-cost pull-up share. A longer access device has less threshold mismatch but more channel charge,
-so its kick is deeper and the split does not shrink. The bit cell therefore offers no fix.
+least 2 us before VDDA passes 50 mV). It also keeps the access devices conducting while the cell
+resolves. In a full ramp of the stand-in, 1 mV of access device offset then weighs as much as
+0.22 mV of pull-up offset at ff_hot and 0.66 mV at sf_hot (0.06 and 0.08 mV with the wordline at
+ground), which would cost pull-up share. A longer access device has less threshold mismatch but
+more channel charge, so its kick is deeper and the split does not shrink. We found no change to
+the bit cell that would help, so the fix stays in the row decoder and the array's layout script
+is unchanged.
 
 A slower fall is bounded by wordline_margin at ff_hot, where the start delay is shortest (5.37
 us in the whole sign-off run, with 4.00 us of margin). A limiter at a quarter of the diode uses
-about 2 us of that margin, which leaves close to what the row asks for. The few-cell stand-in
-`tools/cell_split_rowdec.sp` puts the real row decoder in front of one cell, with the other
-wordlines loaded by 80 fF each, and was run with both limiters (schematic, kit models, nominal
-resistors, header started at each corner's start delay from the whole run):
+about 1 us of that margin and leaves 2.94 us, against the 2 us that the row asks for. From the
+fall times at half and at a quarter, we estimate that a limiter at a sixth would leave about 2
+us at ff_hot, so we stopped at a quarter.
+
+The few-cell stand-in `tools/cell_split_rowdec.sp` puts the real row decoder in front of one
+cell, with the other wordlines loaded by 80 fF each, and was run with both limiters (schematic,
+kit models, nominal resistors, header started at each corner's start delay from the whole run):
 
 | Corner | Split sigma, limiter at half (mV) | Split sigma, at a quarter (mV) | Wordline margin, half (us) | Wordline margin, quarter (us) |
 |---|---|---|---|---|
@@ -82,8 +90,27 @@ resistors, header started at each corner's start delay from the whole run):
 | ss_cold | 0.83 | 0.82 | 6.89 | 4.33 |
 | fs_cold | 0.83 | 0.82 | 5.09 | 2.16 |
 
-The lumped loads make the stand-in's wordlines slower than the array's, so its margins are
-0.7 to 0.8 us below those of the header bench.
+The stand-in's margins are only a guide. With its lumped loads and nominal resistors they are
+0.6 to 0.8 us below those of the header bench with the limiter at half, and 1.3 us below at
+ff_hot with the limiter at a quarter. The header bench gave these margins (schematic, real array
+as load, worst of the three board ramps):
+
+| Corner | wordline_margin, limiter at half (us) | wordline_margin, at a quarter (us) |
+|---|---|---|
+| ff_hot | 4.00 | 2.94 |
+| sf_hot | 5.32 | 4.13 |
+| tt | 5.58 | 4.14 |
+| ss_cold | 7.51 | 5.55 |
+| fs_cold | 5.92 | 3.91 |
+
+The first column is from the whole sign-off run of b7e10f4 and the second from `signoff sim
+signoff/eismark.toml header` on the quarter limiter (/tmp/split_runs/limiter_quarter_header), in
+which every row of the header bench was met. The start delay did not move (5.39 us at ff_hot).
+At the two crossings with low passives, where the start delay is shortest, the same bench with
+`signoff sim tools/design.toml header --corner ss_cold_rclow,tt_rclow`
+(/tmp/split_runs/limiter_quarter_header_rclow) gave wl_margin_us of 2.57 and 2.78 us, against
+4.20 and 4.13 us with the limiter at half in Crossings of the operating ranges. These crossings
+come closest to the 2 us of wordline_margin.
 
 ## Attempts
 
@@ -100,8 +127,9 @@ ff_hot_lowvdd --samples 2`.
 | 1 | same | /tmp/split_runs/limiter_quarter_lowvdd, ff_hot_lowvdd | 3.91, 4.79 | 0, 0 | 99.2, 99.2 | 4.78, 4.60 | 0, 0 |
 
 In the ff_hot run the split's sigma over the 256 cells fell from 1.71 and 1.75 mV to 1.44 and
-1.50 mV, as the stand-in predicted, and its correlation with the pull-up difference fell to 0.40
-and 0.50, since the smaller kick leaves the hot pull-ups less to recharge.
+1.50 mV, close to what the few-cell stand-in predicted, and its correlation with the pull-up
+difference fell to 0.40 and 0.50, since the smaller kick leaves the hot pull-ups less to
+recharge.
 
 At the crossing ff_hot_lowvdd, design.toml holds only the locked rows, so signoff judged
 ramp_flips alone and the other figures above are read from each sample's post.log. The split
@@ -109,3 +137,10 @@ there had been 5.08 and 4.93 mV in the design run that Node split at ff_hot_lowv
 made on an earlier circuit. With 4.79 mV in sample 2, the crossing keeps 0.2 mV of margin and
 ff_hot 0.3 mV, so any later change that deepens the kick (more wordline load, a faster fall or a
 shorter start delay) should be run with the ramps bench at both.
+
+## Not run
+
+The ramps bench was not run at tt and ss_cold with the new limiter. The stand-ins give the same
+split there as before (0.91 against 0.93 mV and 0.82 against 0.83 mV of sigma), and the kick is
+about 2 mV smaller, which helps node_level. The other benches that power up the core (macro,
+tempflips, remanence, parked) and a whole sign-off run were not run either.
