@@ -125,6 +125,8 @@ ff_hot_lowvdd --samples 2`.
 | 1 | Limiter at a quarter of the diode (bias diode 1.68/2) | /tmp/split_runs/limiter_quarter, ff_hot | 3.75, 4.67 | 0, 0 | 99.2, 99.2 | 8.67, 8.69 | 0, 0 |
 | 1 | same | /tmp/split_runs/limiter_quarter_sf, sf_hot | 3.54, 4.24 | 0, 0 | 98.4, 98.0 | 3.92, 4.16 | 0, 0 |
 | 1 | same | /tmp/split_runs/limiter_quarter_lowvdd, ff_hot_lowvdd | 3.91, 4.79 | 0, 0 | 99.2, 99.2 | 4.78, 4.60 | 0, 0 |
+| Before | Limiter at half the diode | whole sign-off run of b7e10f4, fs_cold | 2.01, 2.01 | 0, 0 | 99.2, 99.6 | 18.77, 19.02 | 0, 0 |
+| 1 | same as attempt 1 above | /tmp/split_runs/limiter_quarter_fs, fs_cold | 2.03, 2.02 | 0, 0 | 99.2, 99.6 | 16.89, 17.30 | 0, 0 |
 
 In the ff_hot run the split's sigma over the 256 cells fell from 1.71 and 1.75 mV to 1.44 and
 1.50 mV, close to what the few-cell stand-in predicted, and its correlation with the pull-up
@@ -140,7 +142,8 @@ shorter start delay) should be run with the ramps bench at both.
 
 ## Not run
 
-The ramps bench was not run at tt and ss_cold with the new limiter. The stand-ins give the same
+The ramps bench was not run at tt and ss_cold with the new limiter. At fs_cold, the corner with
+the deepest kick, node_level moved from 19.02 to 17.30 mV at worst. The stand-ins give the same
 split there as before (0.91 against 0.93 mV and 0.82 against 0.83 mV of sigma), and the kick is
 about 2 mV smaller, which helps node_level. The other benches that power up the core (macro,
 tempflips, remanence, parked) and a whole sign-off run were not run either.
