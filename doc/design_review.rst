@@ -10,8 +10,8 @@ Each case below names the fix that went into the design and the bench row that
 covers it. The status of cases 1 to 17 is that of the covering row in the whole sign-off run of
 commit f9bcab5; the README's table of results gives each row's figure from a later run. Cases 18 to 35 come from the review of
 the first whole circuit. Their status is from the whole sign-off run of commit ea984f6
-(schematic) unless it names another run: the whole sign-off run of commit eae7529 (CI on a
-clean clone, schematic) or a design run.
+(schematic) unless it names another run: the whole sign-off runs of commits eae7529 and
+5d2a9ba (CI on a clean clone, schematic) or a design run.
 
 .. list-table::
    :header-rows: 1
@@ -221,12 +221,13 @@ clean clone, schematic) or a design run.
        kicked the cell nodes 150 to 250 mV below ground just as VDDA started.
      - fails node_split and pullup_share
      - FLUSH ends with the flush timer, which starts only once VDDA is below 50 mV,
-       and the wordlines fall through a current-limited return, at ground at least
-       2 us before the header starts.
+       and the wordlines fall through a current-limited return in about 3 us, at ground
+       at least 2 us before the header starts.
      - node_split, pullup_share, own rows wordline_margin (at least 2 us) and
        node_level (at most 20 mV)
-     - node_split 4.47 and 5.57 mV at ff_hot (pending), met elsewhere; node_level met (at most
-       19.0 mV) and pullup_share met (98.0 to 99.6%), in the whole run of eae7529
+     - met: node_split at most 4.67 mV (ff_hot), node_level at most 17.3 mV, pullup_share
+       98.0 to 99.6% and wordline_margin at least 2.94 us, in the whole run of 5d2a9ba, after
+       the slower fall (note "Node split at ff_hot")
    * - 27
      - The replica bitline tripped late and the SAE buffers were slow, so the data
        bitlines swung 1.75 V.
@@ -286,6 +287,8 @@ clean clone, schematic) or a design run.
      - The ten macro runs alone needed more than the two-hour limit on two cores.
      - fails CI on a two-core machine
      - Powered-state starts, the core clock gated by the sequencer, the board clock
-       inside the co-simulated image, only the needed nodes saved.
+       as an analog source read through the input bridge, only the needed nodes saved,
+       device bypass in the clocked benches, eight runs at once.
      - CI's printed wall time, and the table of bench times in the CI time document
-     - missed, 6938 s on 8 cores in the whole run of eae7529 (pending)
+     - missed, 5475 s on 8 cores and about 687 minutes of runs in the whole run of 5d2a9ba
+       (pending)

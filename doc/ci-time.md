@@ -4,11 +4,17 @@ CI has two hours for one run of `.ci/run`, on a machine that may have only two c
 
 ## Levers in place
 
-| Bench | What was done | Effect (CPU per run, design runs at tt) |
+| Bench | What was done | Effect (CPU per run, design runs) |
 |---|---|---|
 | readwrite, readpower, leakage, parkedread | start from the powered state: the header's latch and timer nodes, VDDA, HG, PORB, RDY and every cell given as initial conditions, with VDD settled. Each prints `state_held`, 1 only if RDY stayed above 0.9 VDD for the whole run and VDDA within 10 mV of VDD in the idle cycles before the first access, and an own row holds it at 1. | leakage from a 22.5 us transient to 2.5 us, 0.57 min per run at ff_hot; readwrite 31.4 to 30.7 min, since its 128 access cycles, not the power-up, cost the time |
 | macro | the sequencer gates the core's clock (CCLK only in access cycles), so an idle readout cycle puts no clock edge into the core. The board clock was for a time made inside the co-simulated image, which saved its breakpoints but let the image run ahead of a step that ngspice then shortened (document "Time reversal in the co-simulation shim voids macro runs"); it is now an analog source read through the input bridge, with no buffer on it | 36 min per run with the free-running clock, 28 min with the gated core clock, 15 min with the clock inside the image; 27.7 min at tt with the pacers and the analog board clock, against 23.4 min with the pacers and the clock inside the image |
 | every core bench | only the nodes that a figure reads are saved | memory about 2.3 to 2.9 GB a run |
+| readwrite, readpower, parkedread, macro | ngspice bypasses a device whose terminals have not moved since its last evaluation (`bypass=1`). The power-up benches evaluate every device, since with bypass a ramps run at ff_hot moved its largest node split by 0.6 mV and flipped one cell | design runs against the same runs of an earlier whole run of b7e10f4 (cut short before its verdict), eight simulations on the machine: macro 26 to 19 min at sf_hot and 31 to 23.5 min at ss_cold with 0 errors, readwrite 27 to 21 min at ff_hot with the same figures to three digits |
+| CI | each sign-off run is given 2.9 GB of memory, against a measured peak of 2.73 GB (the macro; readwrite and ramps 2.61 GB, the header benches 1.76 GB), so eight runs go at once on an 8-core machine with 23 GB instead of seven | about an eighth off the spec group's wall time |
+
+## Where the macro's time goes
+
+The macro run at tt, sample 1, of the whole run of b7e10f4 took 20448 time points. Counted per 20 ns cycle of the board clock from its saved waveform, an idle cycle takes 19 points in the quietest cycles and up to 54 in others (not broken down further), and a cycle with an access about 190 to 210. The 314 idle cycles, before RDY and in the readout, hold 51% of the run's points, the 45 access cycles 45%, and the power-up before the clock starts 4%. The 19 points of a quiet cycle come from the clock's own edges: each edge of the PULSE is a breakpoint, after which ngspice restarts at a tenth of the edge time and at first order and doubles its step back up to 10 ns. Edges of 1 ns instead of 100 ps saved only 6% of the run, so the next lever is a clock that reaches the image without breakpoints in the analog circuit, and that must not bring back the time reversal of the co-simulation shim.
 
 ## Measured cost of each bench
 
@@ -37,29 +43,29 @@ Each figure is the CPU time of one run (`signoff sim`, user time from `/usr/bin/
 
 The estimate comes to about 590 CPU-minutes, well over the 200 that two cores allow in two hours. The access cycles are what is left: readwrite and the macro spend about 10 to 15 s of CPU on each access cycle, and the 64 writes and 64 reads of the checkerboard and its inverse alone take half an hour at every corner. The whole CI's wall time and core count are printed by `.ci/run`, and ci_time stays on the list of open items with the measured figure until the whole run is within budget.
 
-## Whole run of commit eae7529
+## Whole runs of commits eae7529 and 5d2a9ba
 
-CI on a clean clone of commit eae7529 (`bash .ci/run` with an empty HOME, 8 cores, seven runs at once) took 6938 s of wall time; signoff's spec group took 6867 s of it. The time of each run below is from its run folder, from the deck's start to its last file, and each run had one core to itself while six others ran, so the sum stands for the CPU time of the runs (the flow and logic commands are not in it). Every core bench ran on the schematic array.
+CI on a clean clone of commit eae7529 (`bash .ci/run` with an empty HOME, 8 cores, seven runs at once) took 6938 s of wall time, and on a clean clone of commit 5d2a9ba (eight runs at once, device bypass in the clocked benches, the slower wordline fall after the flush) 5475 s, of which signoff's spec group took 5394 s. The time of each run below is from its run folder, from the deck's start to its last file, and each run had one core to itself while the others ran, so the sum stands for the CPU time of the runs (the flow and logic commands are not in it). Every core bench ran on the schematic array.
 
-| Bench | Runs | Minutes, all runs | Minutes a run |
-|---|---|---|---|
-| macro | 10 | 286.2 | 28.6 |
-| readwrite | 5 | 158.3 | 31.7 |
-| ramps | 10 | 152.1 | 15.2 |
-| remanence | 2 | 43.8 | 21.9 |
-| header | 5 | 31.9 | 6.4 |
-| parkedread | 5 | 24.3 | 4.9 |
-| readpower | 2 | 19.6 | 9.8 |
-| tempflips | 2 | 17.1 | 8.5 |
-| parked | 2 | 17.0 | 8.5 |
-| header_dip | 5 | 16.0 | 3.2 |
-| headerloop | 5 | 12.5 | 2.5 |
-| seq_cosim | 2 | 4.0 | 2.0 |
-| column | 5 | 3.5 | 0.7 |
-| leakage | 2 | 3.3 | 1.6 |
-| column_offset | 24 | 1.6 | 0.1 |
-| snm | 5 | below 0.1 | below 0.1 |
+| Bench | Runs | Minutes a run, eae7529 | Minutes a run, 5d2a9ba | Minutes, all runs, 5d2a9ba |
+|---|---|---|---|---|
+| macro | 10 | 28.6 | 22.4 | 224.3 |
+| readwrite | 5 | 31.7 | 30.6 | 153.1 |
+| ramps | 10 | 15.2 | 12.9 | 128.6 |
+| remanence | 2 | 21.9 | 20.7 | 41.5 |
+| header | 5 | 6.4 | 6.9 | 34.6 |
+| readpower | 2 | 9.8 | 9.9 | 19.7 |
+| parked | 2 | 8.5 | 8.4 | 16.8 |
+| header_dip | 5 | 3.2 | 3.3 | 16.7 |
+| tempflips | 2 | 8.5 | 8.0 | 16.0 |
+| parkedread | 5 | 4.9 | 2.8 | 14.2 |
+| headerloop | 5 | 2.5 | 2.5 | 12.4 |
+| column | 5 | 0.7 | 0.6 | 3.0 |
+| seq_cosim | 2 | 2.0 | 1.3 | 2.6 |
+| column_offset | 24 | 0.1 | 0.1 | 1.5 |
+| leakage | 2 | 1.6 | 0.7 | 1.5 |
+| snm | 5 | below 0.1 | below 0.1 | below 0.1 |
 
-Together about 790 minutes, four times the 200 that two cores allow in two hours, and more than the estimate above, since seven runs at once share the memory bandwidth. The macro, readwrite and ramps benches hold three quarters of it.
+Together about 790 minutes for eae7529 and 687 for 5d2a9ba, still three and a half times the 200 that two cores allow in two hours. The macro, readwrite and ramps benches hold three quarters of it. Bypass took a fifth off the macro in the whole run, as in the design runs, but readwrite's runs took about as long as before, against 21 instead of 27 minutes at ff_hot in a design run; run times on this machine vary between runs of one deck (a 300 ns cut of the readwrite deck took 145 and 234 s of CPU in two runs with bypass), so the readwrite figure is not understood yet. The two remanence runs, the longest of the small benches, started only after the ramps runs and ran by themselves for the last several minutes, so ordering the benches longest first would shorten the wall time further.
 
-The extracted array costs more. Design runs with the array's layout key, so that the core benches simulate its extraction (6150 wiring capacitors), took 41.7 minutes a readwrite run at ss_cold and ff_hot against 31.7, 31.3 a macro run at tt against 28.6, 16.3 a ramps run at tt against 15.2 and 7.7 a headerloop run at tt against 2.5, with seven simulations on the machine: about 114 minutes more over a whole sign-off from these four benches alone.
+The extracted array costs more. Design runs with the array's layout key, so that the core benches simulate its extraction (6150 wiring capacitors), took 41.7 minutes a readwrite run at ss_cold and ff_hot against 31.7, 31.3 a macro run at tt against 28.6, 16.3 a ramps run at tt against 15.2 and 7.7 a headerloop run at tt against 2.5, with seven simulations on the machine: about 114 minutes more over a whole sign-off from these four benches alone. Later design runs on the extracted array, with bypass in the clocked benches, took 14.3 minutes a header run at tt against 6.9, 10.9 a tempflips run against 8.0 and 10.4 a readpower run at tt against 9.9.

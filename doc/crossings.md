@@ -180,6 +180,8 @@ At ff_hot_lowvdd the one miss is node_split, by 0.08 mV. It is the open item tha
 
 We propose no change to the row or to where it is sampled. The VDDA ramp here is slower than at ff_hot (1.90 against 1.03 us from 10 to 90%), which gives the pull-ups more time, yet the split is no larger, so it seems set by the VDDA level rather than by the time taken to reach it. The first step is a single-cell run at ff_hot with VDDA held at 50 mV and the cell's own devices offset one at a time, to find which of them set the split. If the access devices' leakage onto the grounded bitlines is the part that does not follow the pull-ups, longer access devices (lower leakage, with the cell ratio kept at 2 or more) would shrink it; if the pull-ups dominate, the split is the wanted resolution and the design cannot shrink it without slowing the pull-ups themselves. Neither has been simulated.
 
+The row decoder's wordline fall after the flush was later made slower, since single-cell stand-ins showed that the fall's last part kicks the nodes below ground by an amount that follows each access device's threshold (Node split at ff_hot). With it, the ramps bench at ff_hot_lowvdd gave 3.91 and 4.79 mV of node split, and the header bench at ss_cold_rclow and tt_rclow gave 2.57 and 2.78 us of wordline margin, against 4.20 and 4.13 us in the table above (design runs of commit 2cd2328, schematic). The other tables here are from the earlier row decoder.
+
 At ss_cold_rclow:
 
 | Figure | Row and limit | Sample 1 | Sample 2 | Status |

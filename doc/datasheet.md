@@ -37,21 +37,21 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-Each figure below names its run: the whole sign-off run of commit eae7529 (CI on a clean
+Each figure below names its run: the whole sign-off run of commit 5d2a9ba (CI on a clean
 clone). All are from the schematic. The README's table of results lists every row, with its
 corners.
 
 | Figure | Value | Conditions |
 |---|---|---|
-| Ones in the power-up response | 47.3 and 47.7% | macro, tt, two mismatch samples (eae7529) |
-| Cells changing value between 100 ns and 2 us board ramps | 0 to 0.39% | all five corners, two samples each (eae7529) |
-| Cells changing value between -5 and 85 C | 0.78 and 0% | tt, two samples (eae7529) |
-| Clock to read data | 1.75 to 3.83 ns | ff_hot to ss_cold (eae7529) |
-| Read static noise margin | 348 mV at worst | all five corners (eae7529) |
-| Read power at 50 MHz | 197 and 198 uW | tt, two samples (eae7529) |
-| Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (eae7529) |
-| End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (eae7529) |
-| Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of eae7529) |
+| Ones in the power-up response | 46.9 and 47.3% | macro, tt, two mismatch samples (5d2a9ba) |
+| Cells changing value between 100 ns and 2 us board ramps | 0 to 0.78% | all five corners, two samples each (5d2a9ba) |
+| Cells changing value between -5 and 85 C | 0 and 0% | tt, two samples (5d2a9ba) |
+| Clock to read data | 1.75 to 3.83 ns | ff_hot to ss_cold (5d2a9ba) |
+| Read static noise margin | 348 mV at worst | all five corners (5d2a9ba) |
+| Read power at 50 MHz | 197.0 and 198.5 uW | tt, two samples (5d2a9ba) |
+| Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (5d2a9ba) |
+| End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
+| Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |
 
 The power-up below shows the sequence at tt. PORB rises with the header's first conduction,
 VDDA then rises at about 1 V/us whatever the board ramp, and RDY follows once HG is near

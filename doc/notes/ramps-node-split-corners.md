@@ -32,3 +32,6 @@ and the falling wordlines kick every node below ground through the access device
 injection that differs with each access device's threshold would give a split of this
 kind, but that has not been checked. sf_hot, with fast nMOS, has both the largest such
 split and the lowest pull-up share (87.9 and 90.2%), which fits.
+
+That check was made later with single-cell stand-ins, and the kick is the cause. A slower
+wordline fall after the flush closed the row at ff_hot, as Node split at ff_hot describes.

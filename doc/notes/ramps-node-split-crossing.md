@@ -17,7 +17,10 @@ at ff_hot.
 
 ## Fix
 
-Not yet tried. Since the slower ramp gives no larger split, the split seems set by the VDDA
+The fix that was made later, a slower wordline fall after the flush, is in Node split at
+ff_hot, with its run at this crossing. What follows was the plan before it.
+
+Not yet tried then. Since the slower ramp gives no larger split, the split seems set by the VDDA
 level rather than by the time taken to reach it. A single-cell run at ff_hot with VDDA held at
 50 mV, offsetting the cell's devices one at a time, should show which of them set it. If the
 access devices' leakage onto the grounded bitlines is the part that does not follow the

@@ -104,11 +104,11 @@ as load, worst of the three board ramps):
 | fs_cold | 5.92 | 3.91 |
 
 The first column is from the whole sign-off run of b7e10f4 and the second from `signoff sim
-signoff/eismark.toml header` on the quarter limiter (/tmp/split_runs/limiter_quarter_header), in
+signoff/eismark.toml header` on the quarter limiter (a design run of commit 2cd2328), in
 which every row of the header bench was met. The start delay did not move (5.39 us at ff_hot).
 At the two crossings with low passives, where the start delay is shortest, the same bench with
 `signoff sim tools/design.toml header --corner ss_cold_rclow,tt_rclow`
-(/tmp/split_runs/limiter_quarter_header_rclow) gave wl_margin_us of 2.57 and 2.78 us, against
+(design run of commit 2cd2328) gave wl_margin_us of 2.57 and 2.78 us, against
 4.20 and 4.13 us with the limiter at half in Crossings of the operating ranges. These crossings
 come closest to the 2 us of wordline_margin.
 
@@ -122,11 +122,11 @@ ff_hot_lowvdd --samples 2`.
 |---|---|---|---|---|---|---|---|
 | Before | Limiter at half the diode | whole sign-off run of b7e10f4, ff_hot | 4.47, 5.57 | 0, 0 | 99.2, 99.2 | 9.12, 9.14 | 0, 0 |
 | Before | Limiter at half the diode | whole sign-off run of b7e10f4, sf_hot | 3.93, 4.66 | 0, 0 | 98.4, 98.0 | 4.27, 4.12 | 0, 0 |
-| 1 | Limiter at a quarter of the diode (bias diode 1.68/2) | /tmp/split_runs/limiter_quarter, ff_hot | 3.75, 4.67 | 0, 0 | 99.2, 99.2 | 8.67, 8.69 | 0, 0 |
-| 1 | same | /tmp/split_runs/limiter_quarter_sf, sf_hot | 3.54, 4.24 | 0, 0 | 98.4, 98.0 | 3.92, 4.16 | 0, 0 |
-| 1 | same | /tmp/split_runs/limiter_quarter_lowvdd, ff_hot_lowvdd | 3.91, 4.79 | 0, 0 | 99.2, 99.2 | 4.78, 4.60 | 0, 0 |
+| 1 | Limiter at a quarter of the diode (bias diode 1.68/2) | design run of 2cd2328, ff_hot | 3.75, 4.67 | 0, 0 | 99.2, 99.2 | 8.67, 8.69 | 0, 0 |
+| 1 | same | design run of 2cd2328, sf_hot | 3.54, 4.24 | 0, 0 | 98.4, 98.0 | 3.92, 4.16 | 0, 0 |
+| 1 | same | design run of 2cd2328, ff_hot_lowvdd | 3.91, 4.79 | 0, 0 | 99.2, 99.2 | 4.78, 4.60 | 0, 0 |
 | Before | Limiter at half the diode | whole sign-off run of b7e10f4, fs_cold | 2.01, 2.01 | 0, 0 | 99.2, 99.6 | 18.77, 19.02 | 0, 0 |
-| 1 | same as attempt 1 above | /tmp/split_runs/limiter_quarter_fs, fs_cold | 2.03, 2.02 | 0, 0 | 99.2, 99.6 | 16.89, 17.30 | 0, 0 |
+| 1 | same as attempt 1 above | design run of 2cd2328, fs_cold | 2.03, 2.02 | 0, 0 | 99.2, 99.6 | 16.89, 17.30 | 0, 0 |
 
 In the ff_hot run the split's sigma over the 256 cells fell from 1.71 and 1.75 mV to 1.44 and
 1.50 mV, close to what the few-cell stand-in predicted, and its correlation with the pull-up
@@ -140,10 +140,12 @@ made on an earlier circuit. With 4.79 mV in sample 2, the crossing keeps 0.2 mV 
 ff_hot 0.3 mV, so any later change that deepens the kick (more wordline load, a faster fall or a
 shorter start delay) should be run with the ramps bench at both.
 
-## Not run
+## Later runs
 
-The ramps bench was not run at tt and ss_cold with the new limiter. The stand-ins give the same
-split at tt and ss_cold as before (0.91 against 0.93 mV and 0.82 against 0.83 mV of sigma), and
-the kick is about 2 mV smaller, which helps node_level, as it did at fs_cold (19.02 to 17.30 mV
-at worst). The other benches that power up the core (macro, tempflips, remanence, parked) and a
-whole sign-off run were not run either.
+Design runs of the ramps bench at tt and ss_cold with the new limiter (schematic, two samples)
+gave node splits of 2.31 and 2.25 mV and of 2.03 and 2.02 mV, node levels of at most 15.0 and
+15.1 mV, and every other row of the bench met. The parked and tempflips benches at tt met their
+rows too. The whole sign-off run of commit 5d2a9ba (CI on a clean clone, schematic) then ran
+every bench on this circuit: node_split was met at every corner (at most 4.67 mV, at ff_hot),
+node_level at most 17.3 mV (fs_cold), wordline_margin at least 2.94 us (ff_hot), and the
+macro found 0 errors in all ten runs. The extracted array was not run with this limiter.
