@@ -350,7 +350,7 @@ XLIM RET VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=
 * limiter bias, off once RDY is high
 XBSW NR RDY VDD_BIAS VDD_BIAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBR NR VB VSS sky130_fd_pr__res_high_po w=0.35 l=460  ; about 400 kohm, 3 uA into the diode
-XBD VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.0 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; long, so the mirror holds as RET falls
+XBD VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.0 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; long, so the mirror holds as RET falls; four limiters wide
 
 * wire loads, about 50 um of metal each
 Cpl0 PLB0 VSS 7f

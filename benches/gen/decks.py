@@ -31,9 +31,10 @@ SOLVER = ".options klu"
 # the sense amplifier's regeneration at ss_cold latched the wrong side on the first read
 # after a write, with 0.6 V of split at its inputs.
 # They also let ngspice bypass a device whose terminals have not moved since its last
-# evaluation, since most of the array sits still in an access. That took a fifth to a
-# quarter off readwrite and the macro, and readwrite at ss_cold and ff_hot gave the same
-# figures to three digits. The macro's own power-up moved by two cells of 256 in one tt
+# evaluation, since most of the array sits still in an access. In design runs that took a
+# fifth to a quarter off readwrite and the macro, and readwrite at ss_cold and ff_hot gave
+# the same figures to three digits. In the whole CI run the macro kept its gain and
+# readwrite did not. The macro's own power-up moved by two cells of 256 in one tt
 # sample (ones 46.48% with bypass, 47.27% without). The power-up benches evaluate every
 # device, because with bypass a ramps run at ff_hot moved its largest node split by 0.6 mV
 # and flipped one cell between the ramps.

@@ -157,7 +157,7 @@ def netlist() -> str:
         "* limiter bias, off once RDY is high",
         mos("XBSW", "p", "NR", "RDY", "VDD", "VDD", 0.42, 0.15),
         "XBR NR VB VSS sky130_fd_pr__res_high_po w=0.35 l=460  ; about 400 kohm, 3 uA into the diode",
-        mos("XBD", "n", "VB", "VB", "VSS", "VSS", 1.68, 2.0, "long, so the mirror holds as RET falls"),
+        mos("XBD", "n", "VB", "VB", "VSS", "VSS", 1.68, 2.0, "long, so the mirror holds as RET falls; four limiters wide"),
         "",
         "* wire loads, about 50 um of metal each",
     ]

@@ -9,12 +9,12 @@ CI has two hours for one run of `.ci/run`, on a machine that may have only two c
 | readwrite, readpower, leakage, parkedread | start from the powered state: the header's latch and timer nodes, VDDA, HG, PORB, RDY and every cell given as initial conditions, with VDD settled. Each prints `state_held`, 1 only if RDY stayed above 0.9 VDD for the whole run and VDDA within 10 mV of VDD in the idle cycles before the first access, and an own row holds it at 1. | leakage from a 22.5 us transient to 2.5 us, 0.57 min per run at ff_hot; readwrite 31.4 to 30.7 min, since its 128 access cycles, not the power-up, cost the time |
 | macro | the sequencer gates the core's clock (CCLK only in access cycles), so an idle readout cycle puts no clock edge into the core. The board clock was for a time made inside the co-simulated image, which saved its breakpoints but let the image run ahead of a step that ngspice then shortened (document "Time reversal in the co-simulation shim voids macro runs"); it is now an analog source read through the input bridge, with no buffer on it | 36 min per run with the free-running clock, 28 min with the gated core clock, 15 min with the clock inside the image; 27.7 min at tt with the pacers and the analog board clock, against 23.4 min with the pacers and the clock inside the image |
 | every core bench | only the nodes that a figure reads are saved | memory about 2.3 to 2.9 GB a run |
-| readwrite, readpower, parkedread, macro | ngspice bypasses a device whose terminals have not moved since its last evaluation (`bypass=1`). The power-up benches evaluate every device, since with bypass a ramps run at ff_hot moved its largest node split by 0.6 mV and flipped one cell | design runs against the same runs of an earlier whole run of b7e10f4 (cut short before its verdict), eight simulations on the machine: macro 26 to 19 min at sf_hot and 31 to 23.5 min at ss_cold with 0 errors, readwrite 27 to 21 min at ff_hot with the same figures to three digits |
-| CI | each sign-off run is given 2.9 GB of memory, against a measured peak of 2.73 GB (the macro; readwrite and ramps 2.61 GB, the header benches 1.76 GB), so eight runs go at once on an 8-core machine with 23 GB instead of seven | about an eighth off the spec group's wall time |
+| readwrite, readpower, parkedread, macro | ngspice bypasses a device whose terminals have not moved since its last evaluation (`bypass=1`). The power-up benches evaluate every device, since with bypass a ramps run at ff_hot moved its largest node split by 0.6 mV and flipped one cell | design runs on the schematic against the same runs of an earlier whole run of b7e10f4 (cut short before its verdict), eight simulations on the machine: macro 26 to 19 min at sf_hot and 31 to 23.5 min at ss_cold with 0 errors, readwrite 27 to 21 min at ff_hot with the same figures to three digits |
+| CI | each sign-off run is given 2900000 KiB (2.77 GiB) of memory, against a measured peak resident size of 2.61 GiB (the macro; readwrite and ramps 2.49 GiB, the header benches 1.68 GiB, from `/usr/bin/time` and `ps`), so eight runs go at once on an 8-core machine with 23.5 GiB instead of seven | about an eighth off the spec group's wall time |
 
 ## Where the macro's time goes
 
-The macro run at tt, sample 1, of the whole run of b7e10f4 took 20448 time points. Counted per 20 ns cycle of the board clock from its saved waveform, an idle cycle takes 19 points in the quietest cycles and up to 54 in others (not broken down further), and a cycle with an access about 190 to 210. The 314 idle cycles, before RDY and in the readout, hold 51% of the run's points, the 45 access cycles 45%, and the power-up before the clock starts 4%. The 19 points of a quiet cycle come from the clock's own edges: each edge of the PULSE is a breakpoint, after which ngspice restarts at a tenth of the edge time and at first order and doubles its step back up to 10 ns. Edges of 1 ns instead of 100 ps saved only 6% of the run, so the next lever is a clock that reaches the image without breakpoints in the analog circuit, and that must not bring back the time reversal of the co-simulation shim.
+The macro run at tt, sample 1, of the whole run of b7e10f4 (schematic) took 20448 time points. Counted per 20 ns cycle of the board clock from its saved waveform, an idle cycle takes 19 points in the quietest cycles and up to 54 in others (not broken down further), and a cycle with an access about 190 to 210. The 314 idle cycles, before RDY and in the readout, hold 51% of the run's points, the 45 access cycles 45%, and the power-up before the clock starts 4%. The 19 points of a quiet cycle come from the clock's own edges: each edge of the PULSE is a breakpoint, after which ngspice restarts at a tenth of the edge time and at first order and doubles its step back up to 10 ns. Edges of 1 ns instead of 100 ps saved only 6% of the run, so the next lever is a clock that reaches the image without breakpoints in the analog circuit, and that must not bring back the time reversal of the co-simulation shim.
 
 ## Measured cost of each bench
 
