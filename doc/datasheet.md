@@ -54,14 +54,15 @@ corners.
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |
 
 The power-up below shows the sequence at tt. PORB rises with the header's first conduction,
-VDDA then rises at about 1 V/us whatever the board ramp, and RDY follows once HG is near
-ground.
+VDDA then rises at about 1 V/us whatever the board ramp, and RDY follows about 0.4 us after
+VDDA has reached VDD, while HG is still on its way to ground.
 
 ![Power-up, tt, sample 1 of the ramps bench](img/powerup.png)
 
 The read butterfly of the bit cell, with its wordline at VDD and both bitlines precharged,
-gives the read static noise margin (454 mV at tt).
+gives the read static noise margin (440 mV at tt).
 
 ![Read butterfly, tt](img/butterfly.png)
 
-Both plots are drawn by tools/plots.py from the run folder of the run of commit cd46de1.
+Both plots are drawn by tools/plots.py from the run folder of the whole run of commit 5d2a9ba
+(schematic).
