@@ -159,18 +159,19 @@ def save_cells(extra=()):
     return lines
 
 
-def states_block(tag, sample_ns, path, start_level=0.05, after_ns=0):
+def states_block(tag, sample_ns, path, start_level=0.05, after_ns=0, node=cell_node):
     """sample_ns is a time in ns, or a control-language value such as $&t_sample (in s)."""
     sample = f"{sample_ns}n" if isinstance(sample_ns, (int, float)) else sample_ns
-    return _states_block(tag, sample, path, start_level, after_ns)
+    return _states_block(tag, sample, path, start_level, after_ns, node)
 
 
-def _states_block(tag, sample, path, start_level, after_ns):
+def _states_block(tag, sample, path, start_level, after_ns, node):
     """Control lines that write one power-up's cell states to a file.
 
     Each line holds row, column, V(Q) and V(QB) at the sample time, then V(Q) and V(QB)
     when VDDA first passes start_level after PORB has risen, that is when the header
-    starts. Only PORB rises later than after_ns count.
+    starts. Only PORB rises later than after_ns count. node(row, column, "q") names a
+    cell's node in the circuit simulated.
     """
     lines = [
         f"meas tran tporb_{tag} when v(porb)=0.8 rise=1 td={after_ns}n",
@@ -179,7 +180,7 @@ def _states_block(tag, sample, path, start_level, after_ns):
     ]
     for r in range(ROWS):
         for c in range(COLUMNS):
-            q, qb = cell_node(r, c, "q"), cell_node(r, c, "qb")
+            q, qb = node(r, c, "q"), node(r, c, "qb")
             lines.append(f"meas tran q_{tag}_{r}_{c} find v({q}) at={sample}")
             lines.append(f"meas tran qb_{tag}_{r}_{c} find v({qb}) at={sample}")
             lines.append(f"meas tran sq_{tag}_{r}_{c} find v({q}) at=$&tstart_{tag}")

@@ -74,11 +74,12 @@ def ladder():
 
 # reading
 
-def read_outcomes(path: Path):
+def read_outcomes(path: Path, nodes=None):
     """Final power-up value of every array cell, from wrdata with one scale and names.
 
     A cell left between the rails is None. Cells within a rung of balance can stay
-    metastable to the end of the run, since the transient has no noise.
+    metastable to the end of the run, since the transient has no noise. nodes maps a
+    cell to its column where the array's nodes are named otherwise.
     """
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
@@ -96,7 +97,7 @@ def read_outcomes(path: Path):
         raise ValueError(f"{path}: VDDA did not reach its final level ({supply})")
     states = {}
     for cell, *_ in ladder():
-        node = values.get(f"v(xarr.{cell}.q)")
+        node = values.get((nodes or {}).get(cell, f"v(xarr.{cell}.q)").lower())
         if node is None:
             raise ValueError(f"{path}: no value for {cell}")
         if 0.1 * supply < node < 0.9 * supply:
@@ -212,10 +213,10 @@ def regeneration_noise(frequency, onoise, inoise, gm_pullup):
     return current / gm_pullup, float(frequency[below[0]])
 
 
-def evaluate(folder: Path):
+def evaluate(folder: Path, nodes=None):
     figures = {}
     for name, suffix in PASSES.items():
-        states = read_outcomes(folder / f"outcome_{name}.txt")
+        states = read_outcomes(folder / f"outcome_{name}.txt", nodes)
         frequency, onoise, inoise = read_noise(folder / f"noise_{name}.txt")
         bench = read_figures(folder / f"figures_{name}.txt")
         if abs(bench["metastable_split"]) > 1e-3:
