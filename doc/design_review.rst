@@ -64,16 +64,18 @@ the first whole circuit. Their status is from the whole sign-off run of commit e
        model takes its thresholds from block simulations.
      - blocks model_flips
      - The model reads each cell's thresholds from the transistor run itself.
-     - aging bench, agreement row (at least 90%)
-     - not built
+     - ``aging.likelier_pct``, own row aging_likelier (at least 90%)
+     - met, 98.4 and 99.2% at tt (design run of 6893cc1)
    * - 7
      - The aging shift can be lost by a reset, erased by setting delvto, or
        reversed by its sign.
      - blocks model_flips
      - After the reset, each conducting pull-up's delvto is set to its read-back
        value minus 20 mV.
-     - aging bench, mean shift and device count rows
-     - not built
+     - ``aging.shift_mv`` and ``aging.shifted_devices``, own rows aging_shift and
+       aging_devices (19.9 to 20.1 mV, exactly 256); the bench fails if a pull-up moved
+       the wrong way or on the side that does not conduct
+     - met, 20.0 mV on 256 pull-ups in both tt samples (design run of 6893cc1)
    * - 8
      - The core's supply current holds the header and detector bias, misses the
        bitline share and carries Miller current just after RDY.

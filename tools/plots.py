@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run: the power-up sequence and the read butterfly.
+"""Datasheet plots from a sign-off run: the power-up sequence, the read butterfly and the aging model.
 
 Usage: plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a signoff output folder
 such as build/signoff/eismark. Each plot names the run folder and the corner it shows.
@@ -13,6 +13,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post")]
+
+import cellnoise  # noqa: E402
+from benches import aging as aging_bench  # noqa: E402
+from model import cell as model_cell  # noqa: E402
 
 
 def columns(path: Path, count: int):
@@ -52,14 +59,48 @@ def butterfly(run: Path, out: Path):
     figure.savefig(out / "butterfly.png")
 
 
+def aging(run: Path, out: Path):
+    """The model's P(1) against each cell's offset, with the transistors' outcomes over it."""
+    folder = run / "spec" / "aging" / "tt_sample_1"
+    figures = model_cell.CellFigures.from_figures(cellnoise.evaluate(folder))
+    fresh = aging_bench.read_devices(folder / "thresholds_fresh.txt", 6)
+    fresh_bits = aging_bench.resolved_bits(folder / "aging_fresh.txt")
+    aged_bits = aging_bench.resolved_bits(folder / "aging_aged.txt")
+    keys = sorted(fresh)
+    delvto = np.array([fresh[key] for key in keys])
+    stored = np.array([fresh_bits[key] for key in keys])
+    before = 1000.0 * model_cell.offset(delvto, figures)
+    after = 1000.0 * model_cell.offset(model_cell.aged(delvto, stored), figures)
+    sweep = np.linspace(min(before.min(), after.min()), max(before.max(), after.max()), 401)
+    jitter = np.random.default_rng(1).uniform(-0.03, 0.03, len(keys))
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    axis.plot(sweep, model_cell.normal_cdf(sweep / (1000.0 * figures.sigma_n)), color="black", linewidth=1.2,
+              label=f"model P(1), sigma_n {1000.0 * figures.sigma_n:.1f} mV")
+    axis.plot(before, stored + jitter, "o", markersize=3, alpha=0.6, label="transistors, fresh")
+    axis.plot(after, np.array([aged_bits[key] for key in keys]) + jitter, "x", markersize=3, alpha=0.6,
+              label="transistors, aged 20 mV")
+    axis.set_xlabel("cell offset from the model, toward a stored 1 (mV)")
+    axis.set_ylabel("P(1), or the value stored")
+    axis.set_title(f"Power-up against offset, schematic, tt sample 1 ({run.name})", fontsize=9)
+    axis.legend(fontsize=8, loc="center right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "aging.png")
+
+
 def main(argv) -> int:
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    powerup(run, out)
-    butterfly(run, out)
+    for plot in (powerup, butterfly, aging):
+        if (run / "spec" / {powerup: "ramps", butterfly: "snm", aging: "aging"}[plot]).is_dir():
+            plot(run, out)
+        else:
+            print(f"plots: {run} has no run folder for {plot.__name__}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -37,7 +37,7 @@ ordinary 32 x 8 memory.
 
 Every figure here is from the schematic (pre-layout, estimated wire loads, junction areas
 on every device), simulated in ngspice on the kit's models through `signoff`, except where a
-row says extracted, and none comes from the model. The array is drawn (layout/), and its own
+row says extracted or model. The array is drawn (layout/), and its own
 configuration (signoff/array.toml) judges the drawn array: DRC, LVS, extraction and the
 array leakage of the extracted netlist. The macro's rows are still judged on the schematic
 array (array_extracted in signoff/pending). The figures come from the whole sign-off run of
@@ -83,12 +83,14 @@ signoff/pending, and signoff/array.toml ended SIGNOFF PASS.
 | Sense amplifier, 150 mV split (own) | every sample | every sample (5d2a9ba) | tt, ss_cold, fs_cold, eight samples each |
 | Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time (5d2a9ba) | tt, ss_cold |
 | Sequencer bench failures and unknowns after reset | 0 | 0 and 0 (5d2a9ba) | RTL |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (5d2a9ba) | flow's own corners |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (5d2a9ba) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
 | Array leakage | at most 1 uA | 0.0160 and 0.0162 uA on the header device (5d2a9ba); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 5d2a9ba, extracted) | ff_hot, two samples |
 | Power-up flips between -5 and 85 C, stretch | at most 8% | 0 and 0% (5d2a9ba) | tt, two samples |
 | Read power at 50 MHz | at most 200 uW | 197.02 and 198.50 uW, with the tester's pin buffers apart (5d2a9ba) | tt, two samples |
 | Bitline swing when SAE fires (own) | at most 0.5 V | 0.35 and 0.40 V (5d2a9ba) | tt, two samples |
-| Model's flip fraction against transistors | within 4 points | not built yet | |
+| Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.64 and 0.66 points: transistors 44.5 and 47.3%, model 45.2 and 46.6% (design run of 6893cc1; model and schematic) | tt, two samples |
+| Cells whose fresh value is the model's likelier value (own) | at least 90% | 98.4 and 99.2% (design run of 6893cc1; model and schematic) | tt, two samples |
+| Aging shift applied, mean and pull-ups shifted (own) | 19.9 to 20.1 mV, exactly 256 | 20.0 mV, 256 (design run of 6893cc1) | tt, two samples |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on

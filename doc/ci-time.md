@@ -28,6 +28,7 @@ Each figure is the CPU time of one run (`signoff sim`, user time from `/usr/bin/
 | readpower | tt, 2 samples | 8.1, 10.2 after the replica read path, 11.2 with the smaller sense amplifier | 2 | 22 |
 | remanence | tt, 2 samples | 14.0 with the pacer, 21.6 with trtol 1 and the fading pacer window | 2 | 43 |
 | tempflips | tt, 2 samples | about 4.4, and 7.6 with trtol 1 and the fading pacer window | 2 | 15 |
+| aging | tt, 2 samples | 10.5 (cell noise bench on nominal devices, 2.2 min, then two power-ups of the core), design run of 6893cc1 with up to five other simulations on the machine | 2 | 21 |
 | parked | tt, 2 samples | 6.8 with the pacer, 7.5 with trtol 1 and the fading pacer window | 2 | 15 |
 | parkedread | ff_hot | 2.2 | 5 | 11 |
 | leakage | ff_hot, 2 samples | 0.57, and 2.9 after the replica read path and the new header | 2 | 6 |
@@ -41,7 +42,7 @@ Each figure is the CPU time of one run (`signoff sim`, user time from `/usr/bin/
 | logic | none | 0.02 | 2 (with its fault) | 0.05 |
 | flow | none | 2.2 | 1 | 2.2 |
 
-The estimate comes to about 590 CPU-minutes, well over the 200 that two cores allow in two hours. The access cycles are what is left: readwrite and the macro spend about 10 to 15 s of CPU on each access cycle, and the 64 writes and 64 reads of the checkerboard and its inverse alone take half an hour at every corner. The whole CI's wall time and core count are printed by `.ci/run`, and ci_time stays on the list of open items with the measured figure until the whole run is within budget.
+The estimate comes to about 610 CPU-minutes with the aging bench, well over the 200 that two cores allow in two hours. The access cycles are what is left: readwrite and the macro spend about 10 to 15 s of CPU on each access cycle, and the 64 writes and 64 reads of the checkerboard and its inverse alone take half an hour at every corner. The whole CI's wall time and core count are printed by `.ci/run`, and ci_time stays on the list of open items with the measured figure until the whole run is within budget.
 
 ## Whole runs of commits eae7529 and 5d2a9ba
 

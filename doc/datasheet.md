@@ -11,6 +11,30 @@ extracted layout or from the model. The array is drawn and judged on its own (DR
 extraction and its leakage on the extracted netlist), but the macro's figures are still
 taken on the schematic array.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, any board ramp from 100 ns to 10 us |
+| CLK | input | up to 50 MHz, needed once RDY has risen |
+| EN, WE | input | access request and write, sampled on the rising CLK |
+| A[4:0] | input | word address, A[4:1] the row and A[0] the column of each pair |
+| D[7:0] | input | write data |
+| Q[7:0] | output | read data, held until the next read |
+| RESP | output | power-up response, one bit a cycle, word 0 bit 0 first |
+| RESP_VALID | output | high for the 256 cycles that carry RESP |
+| READY | output | high once the response is sent, after which EN, WE and A are served |
+
+## Timing
+
+| Parameter | Value | Source |
+|---|---|---|
+| Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns (whole run of 5d2a9ba) |
+| Clock to read data | 1.75 (ff_hot) to 3.83 ns (ss_cold) | readwrite bench, all five corners (whole run of 5d2a9ba, schematic) |
+| End of the flush timer to RDY | 7.1 to 11.9 us | header bench, all five corners (whole run of 5d2a9ba, schematic) |
+| RDY to READY | 260 clock cycles | sequencer RTL, counted by its logic bench (whole run of 5d2a9ba) |
+| Inputs | change half a period before the rising CLK that samples them | as driven by the testbenches; no setup or hold time of the core pins was characterised |
+
 ## Operation
 
 A power-up runs through these steps, each of them held to a row of the sign-off:
@@ -52,6 +76,45 @@ corners.
 | Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (5d2a9ba) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |
+
+## Aging record
+
+A part's power-up response is compared with the one recorded at provisioning. NBTI raises
+|Vt| of the pull-up that conducts while a cell holds its value, so an aged cell leans toward
+the value it did not hold, and an aged part shows a larger distance from its record than a
+fresh part does between two power-ups. The model (model/) gives each cell's power-up
+probability from the six device thresholds of that cell and from the cell noise bench's
+sensitivities and noise figure. Its noise figure is an estimate from .noise at the cell's
+metastable point. The aging bench holds the model to the transistors: it powers one die up
+fresh, shifts each conducting pull-up by 20 mV after the reset, powers it up again, and
+hands the same run's thresholds to the model.
+
+| Figure | Value | Source |
+|---|---|---|
+| Cells that change value after a 20 mV shift, transistors | 44.5 and 47.3% | aging bench, tt, two samples (design run of 6893cc1, schematic) |
+| The same from the model | 45.2 and 46.6%, so 0.64 and 0.66 points apart | model, from the same runs |
+| Cells whose fresh value is the model's likelier value | 98.4 and 99.2% | aging bench and model, same runs |
+| Applied shift | 20.0 mV on exactly 256 pull-ups, one a cell | aging bench, same runs |
+| Noise figure sigma_n | 2.80 mV at 25 C, 2.79 mV at 85 C | cell noise bench on nominal devices, tt (same runs) |
+| p_intra, two power-ups of a fresh part | 4.1 and 3.3% | model, same runs |
+| p_inter, before and after aging | 45.2 and 46.6% | model, same runs |
+| Response length for an EER below 1e-3, whole array | 34 and 29 bits, judged aged at 7 and 6 or more unlike bits | model, same runs |
+| Aging-sensitive cells, 10 power-ups at 25 C and 10 at 85 C | about 0 (expected count below 1e-4) | model, same runs |
+
+No cell of this design qualifies as aging-sensitive. Heat moves a cell's offset by a few
+tenths of a millivolt here (the pull-down sensitivity goes from 0.04 to 0.06 pull-up volts per
+volt), far less than the 2.8 mV noise figure, so a cell that is stable at both temperatures
+never changes sides, and the transistors agree (temperature flips 0 and 0% between -5 and
+85 C in the whole run of 5d2a9ba). A tester therefore reads the whole response: 34 bits are
+enough for an EER below 1e-3 on the die above, and the 256 bits of the macro leave a wide
+margin.
+
+![Power-up against offset, tt](img/aging.png)
+
+The plot shows the model's P(1) against each cell's offset, with the transistors' fresh and
+aged values over it, for sample 1 of the design run above. It is drawn by tools/plots.py.
+
+## Power-up and read curves
 
 The power-up below shows the sequence at tt. PORB rises with the header's first conduction,
 VDDA then rises at about 1 V/us whatever the board ramp, and RDY follows about 0.4 us after
