@@ -125,21 +125,28 @@ def read_order(inverse):
     return [base + offset for base in range(0, c.WORDS, 4) for offset in group]
 
 
-def ramps():
-    lines = [
-        "Eismark ramps: cells changing power-up value between 100 ns and 2 us board ramps",
-        GENERATED,
+def quiet_core(tramp, comment):
+    """The power-up benches' settings, board ramp, pins held low and the core."""
+    return [
         SOLVER,
         POWER_UP,
         *PACER,
-        "* One mismatch sample powers up three times: 100 ns, 100 ns again, then 2 us.",
+        comment,
         "",
-        ".param tramp=100n",
+        f".param tramp={tramp}",
         *c.supply(),
         "",
         *idle_pins(),
         "",
         *c.core_instance(),
+    ]
+
+
+def ramps():
+    lines = [
+        "Eismark ramps: cells changing power-up value between 100 ns and 2 us board ramps",
+        GENERATED,
+        *quiet_core("100n", "* One mismatch sample powers up three times: 100 ns, 100 ns again, then 2 us."),
         "",
         *c.save_cells(["v(vdd)", "v(xcore.vdda)", "v(xcore.xhdr.hg)", "v(porb)", "v(rdy)"]),
         "",
@@ -165,17 +172,7 @@ def tempflips():
     lines = [
         "Eismark temperature flips: cells changing power-up value between -5 and 85 C",
         GENERATED,
-        SOLVER,
-        POWER_UP,
-        *PACER,
-        "* One mismatch sample powers up at -5 C, then at 85 C, on a 1 us board ramp.",
-        "",
-        ".param tramp=1u",
-        *c.supply(),
-        "",
-        *idle_pins(),
-        "",
-        *c.core_instance(),
+        *quiet_core("1u", "* One mismatch sample powers up at -5 C, then at 85 C, on a 1 us board ramp."),
         "",
         *c.save_cells(["v(xcore.vdda)", "v(porb)", "v(rdy)"]),
         "",
