@@ -4,9 +4,9 @@ BUILD := build
 PYTHON := python3
 JOBS := 6
 
-GENERATED := cells/array.spice cells/array_wires.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramps tempflips remanence readwrite readpower leakage macro parked parkedread)
+GENERATED := cells/array.spice cells/array_wires.spice cells/rowdec.spice $(patsubst %,benches/%.sp,ramps sweep tempflips remanence readwrite readpower leakage macro parked parkedread)
 
-.PHONY: all rtl layout generated check-generated check test logic flow fingerprint signoff clean
+.PHONY: all rtl layout generated check-generated check test logic flow fingerprint sweep signoff clean
 
 all: rtl generated layout
 
@@ -48,7 +48,7 @@ check-generated:
 	diff -q $(BUILD)/regen/cells/array.spice cells/array.spice
 	diff -q $(BUILD)/regen/cells/array_wires.spice cells/array_wires.spice
 	diff -q $(BUILD)/regen/cells/rowdec.spice cells/rowdec.spice
-	for deck in ramps tempflips remanence readwrite readpower leakage macro parked parkedread; do \
+	for deck in ramps sweep tempflips remanence readwrite readpower leakage macro parked parkedread; do \
 	    diff -q $(BUILD)/regen/benches/$$deck.sp benches/$$deck.sp || exit 1; done
 	diff -q $(BUILD)/regen/benches/tester/eismark_tester.sv benches/tester/eismark_tester.sv
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches/post'); import cellnoise_deck; sys.stdout.write(cellnoise_deck.deck())" > $(BUILD)/regen/benches/cellnoise.sp
@@ -76,6 +76,16 @@ flow:
 fingerprint: rtl
 	signoff sim signoff/eismark.toml macro --corner tt --samples 2
 	@cat $(BUILD)/signoff/eismark.sim.macro/spec/macro/tt_sample_1/response.txt
+
+# One fixed-seed die at tt, ss_cold and ff_hot on board ramps of 100 ns to 10 us, written to
+# doc/ramp-sweep.md. It takes about an hour on three cores, so CI leaves it out.
+# signoff draws mismatch for two samples at least; sample 1 is the die reported.
+SWEEP_COMMAND := signoff sim signoff/eismark.toml sweep --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/sweep
+
+# The report runs after a failed simulation too, so that the page records the failure.
+sweep:
+	@status=0; $(SWEEP_COMMAND) || status=$$?; \
+	$(PYTHON) tools/sweep_report.py $(BUILD)/sweep doc/ramp-sweep.md --status $$status --command "$(SWEEP_COMMAND)"
 
 signoff: all
 	@status=0; for config in signoff/*.toml; do \

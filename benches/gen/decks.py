@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the core benches benches/{ramps,tempflips,remanence,readwrite,readpower,leakage,macro,parked,parkedread}.sp.
+"""Type out the core benches benches/{ramps,sweep,tempflips,remanence,readwrite,readpower,leakage,macro,parked,parkedread}.sp.
 
 Run from the project root: python3 benches/gen/decks.py
 """
@@ -155,6 +155,66 @@ def ramps():
         "reset",
         f"tran 2n {STATES_NS}n 0 10n",
         *c.states_block("c", STATES_NS, "ramp_c.txt"),
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+# Board ramps of the sweep, the first of them the reference
+SWEEP_RAMPS_NS = [100, 1000, 2000, 5000, 10000]
+
+
+def ramp_tag(ramp_ns):
+    return f"{ramp_ns // 1000}u" if ramp_ns >= 1000 else f"{ramp_ns}n"
+
+
+def sweep_sample_ns(ramp_ns):
+    """The header cannot start before the board ramp ends, so a longer ramp moves RDY and the sample later."""
+    return STATES_NS + ramp_ns
+
+
+def ready_block(tag, sample_ns, path, first=False):
+    """Control lines that write when RDY rose and where RDY and VDD stand at the sample time."""
+    return [
+        f"meas tran trdy_{tag} when v(rdy)=0.8 rise=1 td=$&tstart_{tag}",
+        f"meas tran rdy_{tag} find v(rdy) at={sample_ns}n",
+        f"meas tran vdd_{tag} find v(vdd) at={sample_ns}n",
+        f"echo \"ready {tag} $&trdy_{tag} {sample_ns * 1e-9:g} $&rdy_{tag} $&vdd_{tag}\" {'>' if first else '>>'} {path}",
+    ]
+
+
+def sweep():
+    control = []
+    for index, ramp_ns in enumerate(SWEEP_RAMPS_NS):
+        tag = ramp_tag(ramp_ns)
+        sample_ns = sweep_sample_ns(ramp_ns)
+        if index:
+            control += [f"alterparam tramp={tag}", "reset"]
+        control += [
+            f"tran 2n {sample_ns:g}n 0 10n",
+            *c.states_block(tag, sample_ns, f"sweep_{tag}.txt"),
+            *ready_block(tag, sample_ns, "sweep_ready.txt", first=not index),
+        ]
+    lines = [
+        "Eismark sweep: cells changing power-up value between a 100 ns board ramp and ramps up to 10 us",
+        GENERATED,
+        SOLVER,
+        POWER_UP,
+        *PACER,
+        "* One mismatch sample powers up once on each board ramp, " + ", ".join(map(ramp_tag, SWEEP_RAMPS_NS)) + ".",
+        "",
+        ".param tramp=100n",
+        *c.supply(),
+        "",
+        *idle_pins(),
+        "",
+        *c.core_instance(),
+        "",
+        *c.save_cells(["v(vdd)", "v(xcore.vdda)", "v(porb)", "v(rdy)"]),
+        "",
+        ".control",
+        *control,
         ".endc",
         ".end",
     ]
@@ -674,6 +734,7 @@ DECKS = {
     "leakage": leakage,
     "macro": macro,
     "ramps": ramps,
+    "sweep": sweep,
     "tempflips": tempflips,
     "remanence": remanence,
     "readwrite": readwrite,

@@ -2,7 +2,7 @@
 """Power-up states of the 256 cells: flips between runs, ones, node split, threshold sign.
 
 Reads the files that the generated core benches write into $SIGNOFF_DIR and prints
-figures as `name = number`. Usage: states.py ramps|tempflips|remanence
+figures as `name = number`. Usage: states.py ramps|sweep|tempflips|remanence|parked
 """
 
 import math
@@ -14,6 +14,8 @@ ROWS = 16
 COLUMNS = 16
 CELLS = ROWS * COLUMNS
 RESOLVED_V = 0.2   # |V(Q) - V(QB)| at the sample time for a cell to count as resolved
+READY_SHARE = 0.9  # RDY at the sample time, as a share of VDD, for a power-up to count as done
+SWEEP_TAGS = ["100n", "1u", "2u", "5u", "10u"]
 
 
 class StatesError(ValueError):
@@ -72,6 +74,24 @@ def read_thresholds(path: Path):
     return cells
 
 
+def read_ready(path: Path):
+    """For each power-up of the sweep: RDY rise time, sample time, RDY and VDD at the sample time."""
+    ready = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] != "ready" or len(fields) != 6 or fields[1] in ready:
+            raise StatesError(f"{where}: unparsed or repeated line '{line}'")
+        ready[fields[1]] = tuple(_number(text, where) for text in fields[2:])
+    return ready
+
+
+def ready_in_time(rise, sample, rdy, vdd):
+    return 0 < rise < sample and rdy >= READY_SHARE * vdd
+
+
 def values(cells):
     """Stored bit of each cell (1 when Q is above QB) and the count of unresolved cells."""
     bits = {key: int(q > qb) for key, (q, qb, *_) in cells.items()}
@@ -127,6 +147,29 @@ def ramps(folder: Path):
     }
 
 
+def sweep_runs(folder: Path):
+    """Stored bits, unresolved cells and RDY for each board ramp of the sweep, by tag."""
+    ready = read_ready(folder / "sweep_ready.txt")
+    runs = {}
+    for tag in SWEEP_TAGS:
+        if tag not in ready:
+            raise StatesError(f"{folder / 'sweep_ready.txt'}: no line for the {tag} ramp")
+        bits, unresolved = values(read_states(folder / f"sweep_{tag}.txt")[1])
+        runs[tag] = (bits, unresolved, ready_in_time(*ready[tag]), ready[tag])
+    return runs
+
+
+def sweep(folder: Path):
+    runs = sweep_runs(folder)
+    reference = runs[SWEEP_TAGS[0]][0]
+    figures = {f"flips_{tag}": flips(reference, runs[tag][0]) for tag in SWEEP_TAGS[1:]}
+    figures["ones_pct"] = ones_pct(reference)
+    figures["unresolved"] = sum(run[1] for run in runs.values())
+    figures["rdy_late"] = sum(1 for run in runs.values() if not run[2])
+    figures["rdy_margin_us"] = 1e6 * min(sample - rise for _, _, _, (rise, sample, *_) in runs.values())
+    return figures
+
+
 def tempflips(folder: Path):
     cold = values(read_states(folder / "temp_cold.txt")[1])
     hot = values(read_states(folder / "temp_hot.txt")[1])
@@ -162,7 +205,7 @@ def parked(folder: Path):
     }
 
 
-BENCHES = {"ramps": ramps, "tempflips": tempflips, "remanence": remanence, "parked": parked}
+BENCHES = {"ramps": ramps, "sweep": sweep, "tempflips": tempflips, "remanence": remanence, "parked": parked}
 
 
 def main(argv) -> int:
