@@ -133,7 +133,7 @@ On a fresh machine with the kit under $PDK_ROOT, ngspice, Icarus Verilog, OpenRO
 ```
 make fingerprint   # power-up of a fixed-seed die at typical: its 256-bit response and ones fraction (about 25 minutes)
 make check         # builds everything from source and runs the tests
-make sweep         # one fixed-seed die on board ramps of 100 ns to 10 us at tt, ss_cold and ff_hot (about an hour on three cores)
+make sweep         # one fixed-seed die on board ramps of 100 ns to 10 us at tt, ss_cold and ff_hot (about 45 minutes on three cores)
 ```
 
 `make signoff` runs `signoff run` on every configuration in signoff/. The whole CI run of
