@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run: the power-up sequence, the read butterfly and the aging model.
+"""Datasheet plots from a sign-off run and from the ramp sweep.
 
-Usage: plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a signoff output folder
-such as build/signoff/eismark. Each plot names the run folder and the corner it shows.
+Usage: plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is a signoff output folder such as
+build/signoff/eismark, or plots.py --sweep SWEEP_FOLDER OUT_FOLDER with the folder that
+make sweep fills (build/sweep). Each plot names its run folder and the corner it shows.
 """
 
 import sys
@@ -15,11 +16,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post"), str(ROOT / "tools")]
 
 import cellnoise  # noqa: E402
 from benches import aging as aging_bench  # noqa: E402
 from model import cell as model_cell  # noqa: E402
+import sweep_report  # noqa: E402
 
 
 def columns(path: Path, count: int):
@@ -89,7 +91,54 @@ def aging(run: Path, out: Path):
     figure.savefig(out / "aging.png")
 
 
+def ramp_powerups(sweep: Path, out: Path):
+    """VDDA and HG on the fastest and the slowest board ramp, tt sample 1."""
+    folder = sweep_report.run_folder(sweep, "tt")
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    for tag, style in (("100n", "-"), ("10u", "--")):
+        time, (vdd, vdda, hg, _, rdy) = columns(folder / f"powerup_{tag}.txt", 5)
+        name = sweep_report.RAMP_NAMES[tag]
+        axis.plot(time * 1e6, vdd, style, color="tab:gray", linewidth=1.0, label=f"VDD, {name}")
+        axis.plot(time * 1e6, hg, style, color="tab:orange", linewidth=1.2, label=f"HG, {name}")
+        axis.plot(time * 1e6, vdda, style, color="tab:blue", linewidth=1.2, label=f"VDDA, {name}")
+        axis.plot(time * 1e6, rdy, style, color="tab:green", linewidth=1.0, label=f"RDY, {name}")
+    axis.set_xlim(0, 22)
+    axis.set_xlabel("time from the start of the board ramp (us)")
+    axis.set_ylabel("V")
+    axis.set_title(f"Power-up on the fastest and slowest board ramps, schematic, tt sample 1 ({sweep.name})", fontsize=9)
+    axis.legend(fontsize=7, ncol=2, loc="center right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "ramps.png")
+
+
+def ramp_flips(sweep: Path, out: Path):
+    """Cells unlike the 100 ns power-up against the board ramp, sample 1 at each corner."""
+    figure, axis = plt.subplots(figsize=(4.8, 3.2), dpi=100)
+    # tt and ff_hot can lie on top of each other, so tt is drawn with open circles
+    for corner, marker, size in zip(sweep_report.CORNERS, "osd", (9, 5, 5)):
+        results = sweep_report.corner_results(sweep_report.run_folder(sweep, corner))
+        tags = list(results)
+        axis.plot([sweep_report.RAMP_US[tag] for tag in tags],
+                  [100.0 * results[tag]["flips"] / 256 for tag in tags], marker=marker, markersize=size,
+                  fillstyle="none" if corner == "tt" else "full", label=corner)
+    axis.set_xscale("log")
+    axis.set_xlabel("board ramp (us)")
+    axis.set_ylabel("cells unlike the 100 ns power-up (%)")
+    axis.set_title(f"Ramp sweep, schematic, sample 1 ({sweep.name})", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "ramp_flips.png")
+
+
 def main(argv) -> int:
+    if len(argv) == 4 and argv[1] == "--sweep":
+        sweep, out = Path(argv[2]), Path(argv[3])
+        out.mkdir(parents=True, exist_ok=True)
+        ramp_powerups(sweep, out)
+        ramp_flips(sweep, out)
+        return 0
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2

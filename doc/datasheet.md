@@ -77,6 +77,24 @@ corners.
 | End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |
 
+## Board ramps
+
+A cell's value must come from its own pull-ups and not from the board, so the header holds
+the array off until any allowed board ramp has ended and then raises VDDA at its own slope.
+The ramp sweep (`make sweep`, document "Ramp sweep") powers one die (sample 1) up on board
+ramps of 100 ns to 10 us at tt, ss_cold and ff_hot and compares each power-up with the 100 ns
+one of its corner. In the run of commit 1c3c081 (schematic) no cell changed at tt or ff_hot
+on any ramp, and at ss_cold 2, 1 and 1 of 256 cells changed on the 2, 5 and 10 us ramps. Those
+are two cells whose nodes were within about 0.2 mV of each other when the header started.
+
+![Power-up on 100 ns and 10 us board ramps, tt](img/ramps.png)
+
+![Cells unlike the 100 ns power-up against the board ramp](img/ramp_flips.png)
+
+On the 10 us ramp the header starts only after VDD has settled, and VDDA then rises at the same
+slope as on the 100 ns ramp, so the cells see the same supply ramp whatever the board did.
+Both plots are drawn by tools/plots.py from the sweep's run folder.
+
 ## Aging record
 
 A part's power-up response is compared with the one recorded at provisioning. NBTI raises
@@ -129,3 +147,18 @@ gives the read static noise margin (440 mV at tt).
 
 Both plots are drawn by tools/plots.py from the run folder of the whole run of commit 5d2a9ba
 (schematic).
+
+## Layout
+
+The drawn array measures 126.54 um by 45.44 um: 16 x 16 bit cells of 6.66 um by 2.48 um, a
+replica column and a ring of dummy cells (document "Array layout"). It is clean in DRC and
+matches its schematic in LVS in the array's own sign-off (whole run of 5d2a9ba, extracted
+leakage 0.0028 to 0.0151 uA). The macro's figures above are still taken on the schematic
+array, since read power on the extracted array misses its limit (document "Read power with the
+drawn array's wire loads").
+
+![Drawn array](img/array.png)
+
+![Bit cell](img/bitcell.png)
+
+Both pictures are drawn by layout/draw_png.py from the array's GDS.

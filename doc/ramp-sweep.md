@@ -15,9 +15,9 @@ gives the cells, of 256, whose power-up value differs.
 
 Every power-up resolved all 256 cells, and RDY rose 7.6 to 21.7 us after the start of the board ramp. Each power-up is sampled 19 us after its board ramp has ended, because the header does not start before the end of the ramp, and RDY rose at least 6.3 us before the sample.
 
-The figures come from the schematic, in the run of commit 6fee689 made by `make sweep`, which runs
+The figures come from the schematic, in the run of commit 1c3c081 made by `make sweep`, which runs
 
     signoff sim signoff/eismark.toml sweep --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out build/sweep
 
 signoff draws two mismatch samples at least, so sample 2 runs too and is not reported.
-The runs of sample 1 took 19.7 (tt), 25.1 (ss_cold) and 14.6 (ff_hot) minutes, each on one core.
+The runs of sample 1 took 20.4 (tt), 28.1 (ss_cold) and 21.2 (ff_hot) minutes, each on one core.
