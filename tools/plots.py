@@ -31,6 +31,14 @@ def columns(path: Path, count: int):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
+def finish(figure, axis, title, path, **legend):
+    axis.set_title(title, fontsize=9)
+    axis.legend(**({"fontsize": 8} | legend))
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def powerup(run: Path, out: Path):
     folder = run / "spec" / "ramps" / "tt_sample_1"
     time, (vdd, vdda, hg, porb, rdy) = columns(folder / "powerup.txt", 5)
@@ -39,11 +47,8 @@ def powerup(run: Path, out: Path):
         axis.plot(time * 1e6, wave, label=name, linewidth=1.2)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"Power-up, 100 ns board ramp, schematic, tt sample 1 ({run.name})", fontsize=9)
-    axis.legend(loc="center right", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "powerup.png")
+    finish(figure, axis, f"Power-up, 100 ns board ramp, schematic, tt sample 1 ({run.name})", out / "powerup.png",
+           loc="center right")
 
 
 def butterfly(run: Path, out: Path):
@@ -54,11 +59,7 @@ def butterfly(run: Path, out: Path):
     axis.plot(y2, x2, label="half XR, mirrored")
     axis.set_xlabel("V(QB) (V)")
     axis.set_ylabel("V(Q) (V)")
-    axis.set_title(f"Read butterfly, schematic, tt ({run.name})", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "butterfly.png")
+    finish(figure, axis, f"Read butterfly, schematic, tt ({run.name})", out / "butterfly.png")
 
 
 def aging(run: Path, out: Path):
@@ -84,11 +85,8 @@ def aging(run: Path, out: Path):
               label="transistors, aged 20 mV")
     axis.set_xlabel("cell offset from the model, toward a stored 1 (mV)")
     axis.set_ylabel("P(1), or the value stored")
-    axis.set_title(f"Power-up against offset, schematic, tt sample 1 ({run.name})", fontsize=9)
-    axis.legend(fontsize=8, loc="center right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "aging.png")
+    finish(figure, axis, f"Power-up against offset, schematic, tt sample 1 ({run.name})", out / "aging.png",
+           loc="center right")
 
 
 def ramp_powerups(sweep: Path, out: Path):
@@ -105,11 +103,8 @@ def ramp_powerups(sweep: Path, out: Path):
     axis.set_xlim(0, 22)
     axis.set_xlabel("time from the start of the board ramp (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"Power-up on the fastest and slowest board ramps, schematic, tt sample 1 ({sweep.name})", fontsize=9)
-    axis.legend(fontsize=7, ncol=2, loc="center right")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "ramps.png")
+    finish(figure, axis, f"Power-up on the fastest and slowest board ramps, schematic, tt sample 1 ({sweep.name})",
+           out / "ramps.png", fontsize=7, ncol=2, loc="center right")
 
 
 def ramp_flips(sweep: Path, out: Path):
@@ -125,11 +120,7 @@ def ramp_flips(sweep: Path, out: Path):
     axis.set_xscale("log")
     axis.set_xlabel("board ramp (us)")
     axis.set_ylabel("cells unlike the 100 ns power-up (%)")
-    axis.set_title(f"Ramp sweep, schematic, sample 1 ({sweep.name})", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "ramp_flips.png")
+    finish(figure, axis, f"Ramp sweep, schematic, sample 1 ({sweep.name})", out / "ramp_flips.png")
 
 
 def main(argv) -> int:
