@@ -11,7 +11,7 @@ covers it. The status of cases 1 to 17 is that of the covering row in the whole 
 commit f9bcab5; the README's table of results gives each row's figure from a later run. Cases 18 to 35 come from the review of
 the first whole circuit. Their status is from the whole sign-off run of commit ea984f6
 (schematic) unless it names another run: the whole sign-off runs of commits eae7529 and
-5d2a9ba (CI on a clean clone, schematic) or a design run.
+5d2a9ba and 0424346 (CI on a clean clone, schematic) or a design run.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ the first whole circuit. Their status is from the whole sign-off run of commit e
      - blocks model_flips
      - The model reads each cell's thresholds from the transistor run itself.
      - ``aging.likelier_pct``, own row aging_likelier (at least 90%)
-     - met, 98.4 and 99.2% at tt (design run of 6893cc1)
+     - met, 98.4 and 99.2% at tt (whole run of 0424346)
    * - 7
      - The aging shift can be lost by a reset, erased by setting delvto, or
        reversed by its sign.
@@ -75,7 +75,7 @@ the first whole circuit. Their status is from the whole sign-off run of commit e
      - ``aging.shift_mv`` and ``aging.shifted_devices``, own rows aging_shift and
        aging_devices (19.9 to 20.1 mV, exactly 256); the bench fails if a pull-up moved
        the wrong way or on the side that does not conduct
-     - met, 20.0 mV on 256 pull-ups in both tt samples (design run of 6893cc1)
+     - met, 20.0 mV on 256 pull-ups in both tt samples (whole run of 0424346)
    * - 8
      - The core's supply current holds the header and detector bias, misses the
        bitline share and carries Miller current just after RDY.
@@ -292,5 +292,5 @@ the first whole circuit. Their status is from the whole sign-off run of commit e
        as an analog source read through the input bridge, only the needed nodes saved,
        device bypass in the clocked benches, eight runs at once.
      - CI's printed wall time, and the table of bench times in the CI time document
-     - missed, 5475 s on 8 cores and about 687 minutes of runs in the whole run of 5d2a9ba
+     - missed, 4904 s on 8 cores and about 604 minutes of runs in the whole run of 0424346
        (pending)

@@ -41,56 +41,57 @@ row says extracted or model. The array is drawn (layout/), and its own
 configuration (signoff/array.toml) judges the drawn array: DRC, LVS, extraction and the
 array leakage of the extracted netlist. The macro's rows are still judged on the schematic
 array (array_extracted in signoff/pending). The figures come from the whole sign-off run of
-commit 5d2a9ba (CI on a clean clone, `make signoff` with eight runs at once, 5475 s on 8 cores),
-whose verdict was SIGNOFF OPEN: the one failed item (model_flips, not built yet) is on
-signoff/pending, and signoff/array.toml ended SIGNOFF PASS.
+commit 0424346 (CI on a clean clone, `make signoff` with eight runs at once, 4904 s on 8 cores),
+whose verdicts were SIGNOFF PASS for signoff/eismark.toml and for signoff/array.toml. To the
+precision given here, every row's figure there was the same as in the earlier whole run of
+5d2a9ba, since the circuits did not change between the two.
 
 | Row | Limit | Value | Corners |
 |---|---|---|---|
-| Whole macro: response bits unlike the cells, plus write and read errors | 0 | 0 in all ten runs, no unresolved cell when CEN first rose (5d2a9ba) | all five, two mismatch samples each |
-| Ones in the power-up response (macro) | 40 to 60% | 46.9 and 47.3% at tt, 46.5 to 48.0% at the other corners (5d2a9ba) | tt, two samples |
-| Checkerboard and inverse, bit errors | 0 | 0 at every corner (5d2a9ba) | all five |
-| Clock to read data | at most 5 ns | 1.75 (ff_hot) to 3.83 ns (ss_cold) (5d2a9ba) | all five |
-| Read access, stretch | at most 2.5 ns | 2.32 ns at tt and 1.75 ns at ff_hot met, 2.83 (fs_cold), 2.89 (sf_hot) and 3.83 ns (ss_cold) missed (5d2a9ba) | all five |
-| Bitline split when SAE fires (own) | at least 150 mV | 169 mV at ff_hot, 295 to 361 mV at the other corners (5d2a9ba) | all five |
-| Unselected wordline during accesses (own) | at most 0.1 V | 34 to 59 mV (5d2a9ba) | all five |
-| Both write selects up at once (own) | at most 0.1 V | 6.9 to 15.0 mV (5d2a9ba) | all five |
-| Clock parked high after a read: wordline (own) | at most 0.1 V | below 0.04 mV (5d2a9ba) | all five |
-| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 to 0.78% (5d2a9ba) | all five, two samples each |
-| Repeat of one ramp, flips (own) | exactly 0 | 0 in every run (5d2a9ba) | all five, two samples each |
-| Cells following their pull-up threshold sign (own) | at least 90% | 98.0 to 99.6% (5d2a9ba) | all five, two samples each |
-| Node split when the header starts (own) | at most 5 mV | 3.75 and 4.67 mV at ff_hot, 2.0 to 4.2 mV elsewhere (5d2a9ba) | all five, two samples each |
-| Cell node level when the header starts (own) | at most 20 mV | 3.9 to 17.3 mV, the highest at fs_cold (5d2a9ba) | all five, two samples each |
-| Ones in a power-up (ramps bench) | 40 to 60% | 47.7 to 53.1% (5d2a9ba) | all five, two samples each |
-| Read static noise margin | at least 150 mV | 348 to 457 mV (5d2a9ba) | all five |
-| Header loop phase margin | at least 45 degrees | 97.7 to 101.3 degrees (5d2a9ba) | all five |
-| Header: wordlines low before the header starts (own) | at least 2 us | 2.94 us at ff_hot, up to 5.69 us (5d2a9ba) | all five |
-| Header: detector level on a 1 ms rise (own) | 1.1 to 1.5 V | 1.128 to 1.446 V; on a 10 us rise 1.154 to 1.484 V (5d2a9ba) | all five |
-| Header: detector hysteresis on a 1 ms rise and fall (own) | at least 50 mV | 95 to 131 mV; on 10 us 141 to 189 mV (5d2a9ba) | all five |
-| Header: start delay after the flush timer (own) | at least 4.5 us | 5.39 us at ff_hot, up to 9.53 us (5d2a9ba) | all five |
-| Header: 10 us ramp start margin (own) | at least 0 | 2.65 us at ff_hot, up to 9.24 us (5d2a9ba) | all five |
-| Header: VDDA 10 to 90% rise (own) | 0.5 to 3 us | 1.03 to 1.77 us (5d2a9ba) | all five |
-| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.026% at worst (5d2a9ba) | all five |
-| Header: lowest VDDA (own) | at least -50 mV | -0.21 mV (5d2a9ba) | all five |
-| Header: flush timer to RDY (own) | at most 15 us | 7.11 to 11.91 us (ss_cold) (5d2a9ba) | all five |
-| Header: bias (own) | at most 5 uA | 1.82 to 3.22 uA (ff_hot) (5d2a9ba) | all five |
-| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.88 (ff_hot) to 10.35 us; after the clamp 520 to 947 ns (5d2a9ba) | all five |
-| Header: RDY falls after the dip (own) | it falls | it fell at every corner (5d2a9ba) | all five |
-| Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0% (5d2a9ba) | tt, two samples |
-| Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 0 cells (5d2a9ba) | tt, two samples |
-| Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | 0.06 and 6.2 mV (5d2a9ba) | tt, two samples |
-| Column slice reads and writes (own) | 4 of 4 | 4 of 4 (5d2a9ba) | all five |
-| Sense amplifier, 150 mV split (own) | every sample | every sample (5d2a9ba) | tt, ss_cold, fs_cold, eight samples each |
-| Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time (5d2a9ba) | tt, ss_cold |
-| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 (5d2a9ba) | RTL |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (5d2a9ba) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
-| Array leakage | at most 1 uA | 0.0160 and 0.0162 uA on the header device (5d2a9ba); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 5d2a9ba, extracted) | ff_hot, two samples |
-| Power-up flips between -5 and 85 C, stretch | at most 8% | 0 and 0% (5d2a9ba) | tt, two samples |
-| Read power at 50 MHz | at most 200 uW | 197.02 and 198.50 uW, with the tester's pin buffers apart (5d2a9ba) | tt, two samples |
-| Bitline swing when SAE fires (own) | at most 0.5 V | 0.35 and 0.40 V (5d2a9ba) | tt, two samples |
-| Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.64 and 0.66 points: transistors 44.5 and 47.3%, model 45.2 and 46.6% (design run of 6893cc1; model and schematic) | tt, two samples |
-| Cells whose fresh value is the model's likelier value (own) | at least 90% | 98.4 and 99.2% (design run of 6893cc1; model and schematic) | tt, two samples |
-| Aging shift applied, mean and pull-ups shifted (own) | 19.9 to 20.1 mV, exactly 256 | 20.0 mV, 256 (design run of 6893cc1) | tt, two samples |
+| Whole macro: response bits unlike the cells, plus write and read errors | 0 | 0 in all ten runs, no unresolved cell when CEN first rose (0424346) | all five, two mismatch samples each |
+| Ones in the power-up response (macro) | 40 to 60% | 46.9 and 47.3% at tt, 46.5 to 48.0% at the other corners (0424346) | tt, two samples |
+| Checkerboard and inverse, bit errors | 0 | 0 at every corner (0424346) | all five |
+| Clock to read data | at most 5 ns | 1.75 (ff_hot) to 3.83 ns (ss_cold) (0424346) | all five |
+| Read access, stretch | at most 2.5 ns | 2.32 ns at tt and 1.75 ns at ff_hot met, 2.83 (fs_cold), 2.89 (sf_hot) and 3.83 ns (ss_cold) missed (0424346) | all five |
+| Bitline split when SAE fires (own) | at least 150 mV | 169 mV at ff_hot, 295 to 361 mV at the other corners (0424346) | all five |
+| Unselected wordline during accesses (own) | at most 0.1 V | 34 to 59 mV (0424346) | all five |
+| Both write selects up at once (own) | at most 0.1 V | 6.9 to 15.0 mV (0424346) | all five |
+| Clock parked high after a read: wordline (own) | at most 0.1 V | below 0.04 mV (0424346) | all five |
+| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 to 0.78% (0424346) | all five, two samples each |
+| Repeat of one ramp, flips (own) | exactly 0 | 0 in every run (0424346) | all five, two samples each |
+| Cells following their pull-up threshold sign (own) | at least 90% | 98.0 to 99.6% (0424346) | all five, two samples each |
+| Node split when the header starts (own) | at most 5 mV | 3.75 and 4.67 mV at ff_hot, 2.0 to 4.2 mV elsewhere (0424346) | all five, two samples each |
+| Cell node level when the header starts (own) | at most 20 mV | 3.9 to 17.3 mV, the highest at fs_cold (0424346) | all five, two samples each |
+| Ones in a power-up (ramps bench) | 40 to 60% | 47.7 to 53.1% (0424346) | all five, two samples each |
+| Read static noise margin | at least 150 mV | 348 to 457 mV (0424346) | all five |
+| Header loop phase margin | at least 45 degrees | 97.7 to 101.3 degrees (0424346) | all five |
+| Header: wordlines low before the header starts (own) | at least 2 us | 2.94 us at ff_hot, up to 5.69 us (0424346) | all five |
+| Header: detector level on a 1 ms rise (own) | 1.1 to 1.5 V | 1.128 to 1.446 V; on a 10 us rise 1.154 to 1.484 V (0424346) | all five |
+| Header: detector hysteresis on a 1 ms rise and fall (own) | at least 50 mV | 95 to 131 mV; on 10 us 141 to 189 mV (0424346) | all five |
+| Header: start delay after the flush timer (own) | at least 4.5 us | 5.39 us at ff_hot, up to 9.53 us (0424346) | all five |
+| Header: 10 us ramp start margin (own) | at least 0 | 2.65 us at ff_hot, up to 9.24 us (0424346) | all five |
+| Header: VDDA 10 to 90% rise (own) | 0.5 to 3 us | 1.03 to 1.77 us (0424346) | all five |
+| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.026% at worst (0424346) | all five |
+| Header: lowest VDDA (own) | at least -50 mV | -0.21 mV (0424346) | all five |
+| Header: flush timer to RDY (own) | at most 15 us | 7.11 to 11.91 us (ss_cold) (0424346) | all five |
+| Header: bias (own) | at most 5 uA | 1.82 to 3.22 uA (ff_hot) (0424346) | all five |
+| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.88 (ff_hot) to 10.35 us; after the clamp 520 to 947 ns (0424346) | all five |
+| Header: RDY falls after the dip (own) | it falls | it fell at every corner (0424346) | all five |
+| Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0% (0424346) | tt, two samples |
+| Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 0 cells (0424346) | tt, two samples |
+| Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | 0.06 and 6.2 mV (0424346) | tt, two samples |
+| Column slice reads and writes (own) | 4 of 4 | 4 of 4 (0424346) | all five |
+| Sense amplifier, 150 mV split (own) | every sample | every sample (0424346) | tt, ss_cold, fs_cold, eight samples each |
+| Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time (0424346) | tt, ss_cold |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 (0424346) | RTL |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (0424346) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
+| Array leakage | at most 1 uA | 0.0160 and 0.0162 uA on the header device (0424346); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 0424346, extracted) | ff_hot, two samples |
+| Power-up flips between -5 and 85 C, stretch | at most 8% | 0 and 0% (0424346) | tt, two samples |
+| Read power at 50 MHz | at most 200 uW | 197.02 and 198.50 uW, with the tester's pin buffers apart (0424346) | tt, two samples |
+| Bitline swing when SAE fires (own) | at most 0.5 V | 0.35 and 0.40 V (0424346) | tt, two samples |
+| Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.64 and 0.66 points: transistors 44.5 and 47.3%, model 45.2 and 46.6% (0424346; model and schematic) | tt, two samples |
+| Cells whose fresh value is the model's likelier value (own) | at least 90% | 98.4 and 99.2% (0424346; model and schematic) | tt, two samples |
+| Aging shift applied, mean and pull-ups shifted (own) | 19.9 to 20.1 mV, exactly 256 | 20.0 mV, 256 (0424346) | tt, two samples |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on
@@ -139,6 +140,6 @@ make sweep         # one fixed-seed die on board ramps of 100 ns to 10 us at tt,
 ```
 
 `make signoff` runs `signoff run` on every configuration in signoff/. The whole CI run of
-commit 5d2a9ba took 5475 s (91 minutes) on 8 cores with eight runs at once; its verdicts were
-SIGNOFF OPEN for signoff/eismark.toml and SIGNOFF PASS for signoff/array.toml. CI (.ci/run)
+commit 0424346 took 4904 s (82 minutes) on 8 cores with eight runs at once; its verdicts were
+SIGNOFF PASS for signoff/eismark.toml and for signoff/array.toml. CI (.ci/run)
 runs `make check` and then `make signoff`, and prints signoff/pending.

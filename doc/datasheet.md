@@ -109,7 +109,7 @@ hands the same run's thresholds to the model.
 
 | Figure | Value | Source |
 |---|---|---|
-| Cells that change value after a 20 mV shift, transistors | 44.5 and 47.3% | aging bench, tt, two samples (design run of 6893cc1, schematic) |
+| Cells that change value after a 20 mV shift, transistors | 44.5 and 47.3% | aging bench, tt, two samples (whole run of 0424346, schematic) |
 | The same from the model | 45.2 and 46.6%, so 0.64 and 0.66 points apart | model, from the same runs |
 | Cells whose fresh value is the model's likelier value | 98.4 and 99.2% | aging bench and model, same runs |
 | Applied shift | 20.0 mV on exactly 256 pull-ups, one a cell | aging bench, same runs |
@@ -130,7 +130,7 @@ margin.
 ![Power-up against offset, tt](img/aging.png)
 
 The plot shows the model's P(1) against each cell's offset, with the transistors' fresh and
-aged values over it, for sample 1 of the design run above. It is drawn by tools/plots.py.
+aged values over it, for sample 1 of a design run of commit 6893cc1 that gave the same figures as the whole run. It is drawn by tools/plots.py.
 
 ## Power-up and read curves
 
