@@ -78,7 +78,8 @@ fingerprint: rtl
 	@cat $(BUILD)/signoff/eismark.sim.macro/spec/macro/tt_sample_1/response.txt
 
 # One fixed-seed die at tt, ss_cold and ff_hot on board ramps of 100 ns to 10 us, written to
-# doc/ramp-sweep.md. It takes about 45 minutes on three cores (six runs, 117 CPU-minutes), so CI leaves it out.
+# doc/ramp-sweep.md. It took 45 to 50 minutes on three cores in its two runs (six simulations, 117 to 140
+# CPU-minutes), so CI leaves it out.
 # signoff draws mismatch for two samples at least; sample 1 is the die reported.
 SWEEP_COMMAND := signoff sim signoff/eismark.toml sweep --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/sweep
 

@@ -4,7 +4,6 @@
 Run by signoff from the project root, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -131,30 +130,6 @@ def simulate(deck, folder, name):
 
 # readers
 
-def read_devices(path, width):
-    """{(row, column): [delvto, ...]} with width values a cell."""
-    cells = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] != "cell" or len(fields) != 3 + width:
-            raise AgingError(f"{path}:{number}: unparsed line '{line}'")
-        key = (int(fields[1]), int(fields[2]))
-        if key in cells:
-            raise AgingError(f"{path}:{number}: cell {key} repeated")
-        try:
-            values = [float(field) for field in fields[3:]]
-        except ValueError:
-            raise AgingError(f"{path}:{number}: a delvto is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise AgingError(f"{path}:{number}: a delvto is not finite")
-        cells[key] = values
-    if len(cells) != states.CELLS:
-        raise AgingError(f"{path}: {len(cells)} cells, expected {states.CELLS}")
-    return cells
-
-
 def resolved_bits(path):
     _, cells = states.read_states(path)
     bits, unresolved = states.values(cells)
@@ -213,8 +188,8 @@ def model_figures(thresholds, noise):
 def evaluate(folder, noise):
     fresh_bits = resolved_bits(folder / "aging_fresh.txt")
     aged_bits = resolved_bits(folder / "aging_aged.txt")
-    fresh = read_devices(folder / "thresholds_fresh.txt", len(netcells.ROLES))
-    aged = read_devices(folder / "thresholds_aged.txt", 2)
+    fresh = states.read_cell_values(folder / "thresholds_fresh.txt", len(netcells.ROLES))
+    aged = states.read_cell_values(folder / "thresholds_aged.txt", 2)
     shift, count, wrong = applied_shift(fresh, fresh_bits, aged)
     if wrong:
         raise AgingError(f"{wrong} pull-ups were shifted that do not conduct, or the wrong way")

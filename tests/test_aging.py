@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import aging
-from benches.post import netcells
+from benches.post import netcells, states
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = (ROOT / "cells" / "bitcell.spice").read_text() + (ROOT / "cells" / "array.spice").read_text()
@@ -90,8 +90,8 @@ def test_known_shift_and_count(tmp_path):
     aged = {key: [fresh[key][0] - 0.020 * bits[key], fresh[key][1] - 0.020 * (1 - bits[key])] for key in KEYS}
     write_cells(tmp_path / "fresh.txt", fresh)
     write_cells(tmp_path / "aged.txt", aged)
-    shift, count, wrong = aging.applied_shift(aging.read_devices(tmp_path / "fresh.txt", 6), bits,
-                                              aging.read_devices(tmp_path / "aged.txt", 2))
+    shift, count, wrong = aging.applied_shift(states.read_cell_values(tmp_path / "fresh.txt", 6), bits,
+                                              states.read_cell_values(tmp_path / "aged.txt", 2))
     assert shift == pytest.approx(20.0)
     assert (count, wrong) == (256, 0)
 
@@ -117,8 +117,8 @@ def test_a_garbled_threshold_line_fails(tmp_path):
     write_cells(tmp_path / "aged.txt", values)
     text = (tmp_path / "aged.txt").read_text().replace("cell 4 4 0.0 0.0", "cell 4 4 0.0 $&dr")
     (tmp_path / "aged.txt").write_text(text)
-    with pytest.raises(aging.AgingError, match="not a number"):
-        aging.read_devices(tmp_path / "aged.txt", 2)
+    with pytest.raises(states.StatesError, match="not a number"):
+        states.read_cell_values(tmp_path / "aged.txt", 2)
 
 
 def test_a_missing_cell_fails(tmp_path):
@@ -126,5 +126,5 @@ def test_a_missing_cell_fails(tmp_path):
     write_cells(tmp_path / "aged.txt", values)
     lines = (tmp_path / "aged.txt").read_text().splitlines()[:-1]
     (tmp_path / "aged.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(aging.AgingError, match="255 cells"):
-        aging.read_devices(tmp_path / "aged.txt", 2)
+    with pytest.raises(states.StatesError, match="255 cells"):
+        states.read_cell_values(tmp_path / "aged.txt", 2)

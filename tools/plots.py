@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "post"), str(ROOT / "tools")]
 
 import cellnoise  # noqa: E402
+import states  # noqa: E402
 from benches import aging as aging_bench  # noqa: E402
 from model import cell as model_cell  # noqa: E402
 import sweep_report  # noqa: E402
@@ -66,7 +67,7 @@ def aging(run: Path, out: Path):
     """The model's P(1) against each cell's offset, with the transistors' outcomes over it."""
     folder = run / "spec" / "aging" / "tt_sample_1"
     figures = model_cell.CellFigures.from_figures(cellnoise.evaluate(folder))
-    fresh = aging_bench.read_devices(folder / "thresholds_fresh.txt", 6)
+    fresh = states.read_cell_values(folder / "thresholds_fresh.txt", 6)
     fresh_bits = aging_bench.resolved_bits(folder / "aging_fresh.txt")
     aged_bits = aging_bench.resolved_bits(folder / "aging_aged.txt")
     keys = sorted(fresh)

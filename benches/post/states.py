@@ -58,20 +58,28 @@ def read_states(path: Path):
     return start, cells
 
 
-def read_thresholds(path: Path):
-    """Pull-up delvto of the Q side and of the QB side of every cell."""
+def read_cell_values(path: Path, width):
+    """{(row, column): [value, ...]} from lines 'cell ROW COLUMN' and width numbers, every cell once."""
     cells = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         where = f"{path}:{number}"
         fields = line.split()
         if not fields:
             continue
-        if fields[0] != "cell" or len(fields) != 5:
+        if fields[0] != "cell" or len(fields) != 3 + width:
             raise StatesError(f"{where}: unparsed line '{line}'")
-        cells[(int(fields[1]), int(fields[2]))] = (_number(fields[3], where), _number(fields[4], where))
+        key = (int(fields[1]), int(fields[2]))
+        if key in cells:
+            raise StatesError(f"{where}: cell {key[0]} {key[1]} repeated")
+        cells[key] = [_number(text, where) for text in fields[3:]]
     if len(cells) != CELLS:
         raise StatesError(f"{path}: {len(cells)} cells, expected {CELLS}")
     return cells
+
+
+def read_thresholds(path: Path):
+    """Pull-up delvto of the Q side and of the QB side of every cell."""
+    return {key: tuple(values) for key, values in read_cell_values(path, 2).items()}
 
 
 def read_ready(path: Path):
