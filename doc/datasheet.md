@@ -29,10 +29,10 @@ taken on the schematic array.
 
 | Parameter | Value | Source |
 |---|---|---|
-| Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns (whole run of 5d2a9ba) |
+| Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns on the routed sequencer with its extracted parasitics (whole run of 5d2a9ba) |
 | Clock to read data | 1.75 (ff_hot) to 3.83 ns (ss_cold) | readwrite bench, all five corners (whole run of 5d2a9ba, schematic) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | header bench, all five corners (whole run of 5d2a9ba, schematic) |
-| RDY to READY | 260 clock cycles | sequencer RTL, counted by its logic bench (whole run of 5d2a9ba) |
+| RDY to READY | 260 clock cycles | sequencer RTL simulation, counted by its logic bench (whole run of 5d2a9ba) |
 | Inputs | change half a period before the rising CLK that samples them | as driven by the testbenches; no setup or hold time of the core pins was characterised |
 
 ## Operation
@@ -113,7 +113,7 @@ hands the same run's thresholds to the model.
 | The same from the model | 45.2 and 46.6%, so 0.64 and 0.66 points apart | model, from the same runs |
 | Cells whose fresh value is the model's likelier value | 98.4 and 99.2% | aging bench and model, same runs |
 | Applied shift | 20.0 mV on exactly 256 pull-ups, one a cell | aging bench, same runs |
-| Noise figure sigma_n | 2.80 mV at 25 C, 2.79 mV at 85 C | cell noise bench on nominal devices, tt (same runs) |
+| Noise figure sigma_n | 2.80 mV at 25 C, 2.79 mV at 85 C | cell noise bench on nominal devices, tt (same runs, schematic), an estimate from .noise |
 | p_intra, two power-ups of a fresh part | 4.1 and 3.3% | model, same runs |
 | p_inter, before and after aging | 45.2 and 46.6% | model, same runs |
 | Response length for an EER below 1e-3, whole array | 34 and 29 bits, judged aged at 7 and 6 or more unlike bits | model, same runs |
@@ -150,10 +150,11 @@ Both plots are drawn by tools/plots.py from the run folder of the whole run of c
 
 ## Layout
 
-The drawn array measures 126.54 um by 45.44 um: 16 x 16 bit cells of 6.66 um by 2.48 um, a
-replica column and a ring of dummy cells (document "Array layout"). It is clean in DRC and
-matches its schematic in LVS in the array's own sign-off (whole run of 5d2a9ba, extracted
-leakage 0.0028 to 0.0151 uA). The macro's figures above are still taken on the schematic
+The drawn array measures 126.54 um by 45.44 um (5750 um2 in the array's sign-off, whole run of
+0424346, drawn layout): 16 x 16 bit cells of 6.66 um by 2.48 um, a replica column and a ring of
+dummy cells (document "Array layout"). It is clean in DRC and
+matches its schematic in LVS in the array's own sign-off, and the extracted array alone leaks
+0.0028 to 0.0151 uA (whole run of 0424346, extracted). The macro's figures above are still taken on the schematic
 array, since read power on the extracted array misses its limit (document "Read power with the
 drawn array's wire loads").
 

@@ -29,7 +29,7 @@ place, of a few millivolts at 25 C. The extraction shows such differences (Q and
 beside the dummy ring differ in wiring by up to 0.54%, document "Array layout"), but why they
 should matter at 25 C and not at 85 C was not found.
 
-The power-ups themselves work on the drawn array. In a second design run the copy of the
+The power-ups themselves work on the drawn array. In a second design run on the extracted layout the copy of the
 bench took its cell noise figures from the schematic run instead (sample 1 of the tt design run
 of commit 6893cc1), and it shifted 256 pull-ups by 20.0 mV, found by connectivity in the
 extraction. The transistors flipped 48.8 and 45.3% of the cells, the model gave 47.1 and 45.1%

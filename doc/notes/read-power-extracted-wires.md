@@ -1,7 +1,8 @@
 # Read power with the drawn array's wire loads
 
-Read power is met on the schematic with 1.5 to 3 uW to spare, but it missed on the extracted
-array: 205.8 and 207.3 uW at tt against 200 uW, in design runs with the array's layout key. The
+Read power is met on the schematic with 1.5 to 3 uW to spare (whole run of 0424346), but it missed on the extracted
+array: 205.8 and 207.3 uW at tt against 200 uW, in design runs with the array's layout key on an
+earlier branch whose last commit, c9f4532, was not kept (extracted layout). The
 drawn array's wordlines and replica wordline carry 22 to 29 fF of wiring each against the
 12 fF estimated in cells/array_wires.spice, and its bitlines 9.1 to 9.4 fF against 8 fF
 (document "Array layout", section "Results").
@@ -13,7 +14,8 @@ on each wordline and 9.4 fF on each bitline. The script's own rules then put 29.
 run on that schematic at tt with both mismatch samples (design run, `signoff sim
 signoff/eismark.toml readpower --corner tt`, sources as in commit 3389346 apart from the two
 constants). It gave 206.9 and 208.1 uW, with a bitline swing at SAE of 0.42 and 0.45 V,
-against 205.8 and 207.3 uW and 0.45 and 0.48 V on the extracted array. The lumped loads
+against 205.8 and 207.3 uW and 0.45 and 0.48 V on the extracted array (schematic against
+extracted layout). The lumped loads
 reproduce the miss within about 1 uW, so the read path can be redesigned on the schematic
 with these loads, at the schematic's run time.
 
