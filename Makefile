@@ -38,6 +38,7 @@ generated:
 	$(PYTHON) benches/post/cellnoise_deck.py
 	$(PYTHON) tools/ctrl_phase.py
 	$(PYTHON) tools/read_split.py
+	$(PYTHON) tools/read_path.py
 
 # The committed typed-out files must be what their scripts write now.
 check-generated:
@@ -57,6 +58,8 @@ check-generated:
 	diff -q $(BUILD)/regen/ctrl_phase.sp tools/ctrl_phase.sp
 	$(PYTHON) tools/read_split.py $(BUILD)/regen/read_split.sp
 	diff -q $(BUILD)/regen/read_split.sp tools/read_split.sp
+	$(PYTHON) tools/read_path.py $(BUILD)/regen/read_path.sp
+	diff -q $(BUILD)/regen/read_path.sp tools/read_path.sp
 
 test:
 	$(PYTHON) -m pytest -q

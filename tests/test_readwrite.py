@@ -8,20 +8,27 @@ VDD = 1.8
 
 
 SAE_NS = 1.0
+GATE_NS = 0.2
 
 
-def build(operations, access_ns, wrong=(), glitch=None, overlap=None, step=0.05, splits=None, no_sae=()):
-    """Waveforms of an ideal core whose CQ settles access_ns after each rising edge.
+def square(time, delay):
+    clock = np.where(((time - PERIOD - delay) % PERIOD) < PERIOD / 2, VDD, 0.0)
+    clock[time < PERIOD + delay] = 0.0
+    return clock
 
-    On a read, one bitline of the read column falls at a steady rate from the edge, so
-    that the split is splits[k] mV (200 mV unless given) when SAE rises SAE_NS later.
+
+def build(operations, access_ns, wrong=(), glitch=None, overlap=None, step=0.05, splits=None, no_sae=(),
+          gate_ns=GATE_NS):
+    """Waveforms of an ideal core whose CQ settles access_ns after each rising edge of its CCLK.
+
+    CCLK follows the macro's CLK pin by gate_ns. On a read, one bitline of the read column
+    falls at a steady rate from the CCLK edge, so that the split is splits[k] mV (200 mV
+    unless given) when SAE rises SAE_NS later.
     """
     count = len(operations)
     time = np.arange(0, (count + 1) * PERIOD, step)
-    edges = [PERIOD * (k + 1) for k in range(count)]
-    clock = np.where(((time - PERIOD) % PERIOD) < PERIOD / 2, VDD, 0.0)
-    clock[time < PERIOD] = 0.0
-    waves = {"vdd": np.full_like(time, VDD), "clk": clock}
+    edges = [PERIOD * (k + 1) + gate_ns for k in range(count)]
+    waves = {"vdd": np.full_like(time, VDD), "clk": square(time, 0.0), "cclk": square(time, gate_ns)}
     for bit in range(8):
         level = np.zeros_like(time)
         for k, (op, word, data) in enumerate(operations):
@@ -73,16 +80,39 @@ def test_known_access_time():
     assert figures["bit_errors"] == 0
 
 
+def test_pin_access_counts_the_clock_gate():
+    for gate_ns in (0.2, 0.9):
+        time, waves = build(OPERATIONS, 3.2, gate_ns=gate_ns)
+        figures = readwrite.evaluate(time, waves, OPERATIONS, PERIOD)
+        assert figures["access_ns"] == pytest.approx(3.2, abs=0.06)
+        assert figures["pin_access_ns"] == pytest.approx(3.2 + gate_ns, abs=0.06)
+
+
+def test_missing_core_clock_edge_fails():
+    time, waves = build(OPERATIONS, 2.0)
+    waves["cclk"][time > PERIOD * 3] = 0.0
+    with pytest.raises(readwrite.WaveformError):
+        readwrite.evaluate(time, waves, OPERATIONS, PERIOD)
+
+
+def test_core_clock_ahead_of_the_pin_fails():
+    time, waves = build(OPERATIONS, 2.0)
+    waves["clk"], waves["cclk"] = waves["cclk"], waves["clk"]
+    with pytest.raises(readwrite.WaveformError):
+        readwrite.evaluate(time, waves, OPERATIONS, PERIOD)
+
+
 def test_access_is_the_worst_cycle_in_both_orders():
     for slow_first in (True, False):
         time, waves = build(OPERATIONS, 1.5)
         slow = 3 if slow_first else 5
-        edge = PERIOD * (slow + 1)
+        edge = PERIOD * (slow + 1) + GATE_NS
         value = (OPERATIONS[slow][2] >> 2) & 1
         signal = waves["cq2"]
         signal[(time >= edge) & (time < edge + 4.0)] = (1 - value) * VDD
         figures = readwrite.evaluate(time, waves, OPERATIONS, PERIOD)
         assert figures["access_ns"] == pytest.approx(4.0, abs=0.06)
+        assert figures["pin_access_ns"] == pytest.approx(4.0 + GATE_NS, abs=0.06)
 
 
 def test_wrong_bits_are_counted():

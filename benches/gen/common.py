@@ -61,13 +61,28 @@ def tester(events_by_pin, comment="pins from the tester, each through a kit buff
     return lines
 
 
-def core_instance(clock="CLK"):
+def core_instance(clock="CLK", sequencer_inputs=False):
+    """The core and its read data loads; sequencer_inputs adds the sequencer's input gate on each CQ."""
     inputs = [clock] + PINS_IN[1:]
     pins = " ".join(inputs) + " " + " ".join(f"CQ{i}" for i in range(BITS)) + " PORB RDY VDD 0"
     lines = ["* core", ".include $ROOT/cells/eismark_core.spice", f"XCORE {pins} eismark_core", "", "* read data loads"]
     for i in range(BITS):
         lines.append(f"CL{i} CQ{i} 0 {Q_LOAD_FF:g}f")
+    if sequencer_inputs:
+        lines.append("* the sequencer's input gate on each CQ")
+        for i in range(BITS):
+            lines.append(f"XSQ{i} CQ{i} 0 0 VDD VDD CQN{i} sky130_fd_sc_hd__inv_1")
     return lines
+
+
+def sequencer_clock_gate():
+    """The sequencer's clock gate between the macro's CLK pin and the core's CCLK, as the flow maps it."""
+    return [
+        "* the sequencer's clock gate, CLK pin to the core's CCLK",
+        "* CEN stands for the gate's latched enable, which the sequencer holds while CLK is high.",
+        "* The tester too changes CEN only as CLK falls.",
+        "XSEQG CLK CEN 0 0 VDD VDD CCLK sky130_fd_sc_hd__and2_1",
+    ]
 
 
 # Nodes of the powered state, in units of vdd: the header fully on with its flush latch

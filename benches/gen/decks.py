@@ -280,14 +280,20 @@ def remanence():
     return lines
 
 
-def powered_core(events, bits):
-    """The settled board supply, the tester's pins, the core and its powered state."""
+def powered_core(events, bits, sequencer=False):
+    """The settled board supply, the tester's pins, the core and its powered state.
+
+    With sequencer, the core is clocked through the sequencer's clock gate from the macro's
+    CLK pin and each CQ also drives the sequencer's input gate.
+    """
+    gate = [*c.sequencer_clock_gate(), ""] if sequencer else []
     return [
         *c.powered_supply(),
         "",
         *c.tester(events),
         "",
-        *c.core_instance(),
+        *gate,
+        *c.core_instance(clock="CCLK" if sequencer else "CLK", sequencer_inputs=sequencer),
         "",
         *c.powered_state(bits),
     ]
@@ -297,28 +303,32 @@ def readwrite():
     operations = checkerboard_operations()
     events = c.cycles(operations, POWERED_START_NS)
     stop = POWERED_START_NS + (len(operations) + 1) * c.PERIOD_NS
-    lines = [
-        "Eismark readwrite: checkerboard and inverse over all 32 words",
-        GENERATED,
-        SOLVER,
-        CLOCKED,
-        "* Starts from the powered state with the inverse checkerboard stored, so the first",
-        "* pass of writes flips every cell.",
+    return sequenced_reads(
+        ["Eismark readwrite: checkerboard and inverse over all 32 words", GENERATED, SOLVER, CLOCKED,
+         "* Starts from the powered state with the inverse checkerboard stored, so the first",
+         "* pass of writes flips every cell."],
+        events, READWRITE_SAVED, f"tran 50p {stop}n 0 10n", "readwrite.txt")
+
+
+def sequenced_reads(head, events, saved, tran, output):
+    """A clocked deck from the powered state with the inverse checkerboard stored, the core
+    clocked through the sequencer's gate, that writes the saved vectors to output."""
+    return [
+        *head,
         "",
-        *powered_core(events, c.checkerboard_bits(1)),
+        *powered_core(events, c.checkerboard_bits(1), sequencer=True),
         "",
-        ".save " + " ".join(READWRITE_SAVED),
+        ".save " + " ".join(saved),
         "",
         ".control",
-        f"tran 50p {stop}n 0 10n",
-        "wrdata readwrite.txt " + " ".join(READWRITE_SAVED),
+        tran,
+        f"wrdata {output} " + " ".join(saved),
         ".endc",
         ".end",
     ]
-    return lines
 
 
-READWRITE_SAVED = (["v(vdd)", "v(clk)"] + [f"v(cq{i})" for i in range(c.BITS)]
+READWRITE_SAVED = (["v(vdd)", "v(clk)", "v(cclk)"] + [f"v(cq{i})" for i in range(c.BITS)]
                    + [f"v(xcore.wl{r})" for r in range(c.ROWS)]
                    + ["v(xcore.wsel0)", "v(xcore.wsel1)", "v(xcore.vdda)", "v(rdy)", "v(xcore.sae)",
                       "v(xcore.bl0)", "v(xcore.blb0)", "v(xcore.bl1)", "v(xcore.blb1)"])

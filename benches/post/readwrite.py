@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bit errors, access time, unselected wordline, write select overlap and split at SAE of benches/readwrite.sp."""
+"""Bit errors, access times, unselected wordline, write select overlap and split at SAE of benches/readwrite.sp."""
 
 import math
 import os
@@ -20,7 +20,7 @@ from wrdata import read_waveforms as read_wrdata  # noqa: E402
 
 import powered  # noqa: E402
 
-COLUMNS = (["vdd", "clk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
+COLUMNS = (["vdd", "clk", "cclk"] + [f"cq{i}" for i in range(common.BITS)] + [f"wl{r}" for r in range(common.ROWS)]
            + ["wsel0", "wsel1", "vdda", "rdy", "sae", "bl0", "blb0", "bl1", "blb1"])
 SETTLE_NS = 0.2   # read data is sampled this long before the next rising edge
 
@@ -46,15 +46,16 @@ def last_crossing(time, signal, threshold, start, stop):
 def evaluate(time, waves, operations, period_ns):
     vdd = float(np.median(waves["vdd"]))
     half = vdd / 2
-    edges = rising_edges(time, waves["clk"], half)
-    if len(edges) < len(operations):
-        raise WaveformError(f"{len(edges)} clock edges, expected {len(operations)}")
-    edges = edges[-len(operations):] if len(edges) > len(operations) else edges
+    pin_edges = access_edges(time, waves["clk"], half, operations, "CLK")
+    edges = access_edges(time, waves["cclk"], half, operations, "CCLK")
+    if np.any(edges < pin_edges) or np.any(edges > pin_edges + period_ns / 2):
+        raise WaveformError("a CCLK edge is not within half a period after its CLK edge")
     bit_errors = 0
     access = []
+    pin_access = []
     splits = []
     unselected = 0.0
-    for (op, word, data), edge in zip(operations, edges):
+    for (op, word, data), edge, pin_edge in zip(operations, edges, pin_edges):
         stop = edge + period_ns
         row = word >> 1
         for r in range(common.ROWS):
@@ -78,15 +79,25 @@ def evaluate(time, waves, operations, period_ns):
                 if crossing is None:
                     raise WaveformError(f"cq{bit} changed without a crossing after {edge:.3f} ns")
                 access.append(crossing - edge)
+                pin_access.append(crossing - pin_edge)
     if not access:
         raise WaveformError("no read changed any bit, so no access time was measured")
 
     # both write selects up at once writes one word into both columns of its row
     overlap = float(np.minimum(waves["wsel0"], waves["wsel1"]).max())
-    figures = {"bit_errors": bit_errors, "access_ns": max(access), "wl_unselected_v": unselected,
+    figures = {"bit_errors": bit_errors, "access_ns": max(access), "pin_access_ns": max(pin_access),
+               "wl_unselected_v": unselected,
                "wsel_overlap_v": overlap, "sae_split_mv": min(splits)}
     figures.update(powered.evaluate(time, waves, powered.WINDOWS["readwrite"]))
     return figures
+
+
+def access_edges(time, clock, threshold, operations, name):
+    """The rising edges of one clock that carry the operations, the last ones if there are more."""
+    edges = rising_edges(time, clock, threshold)
+    if len(edges) < len(operations):
+        raise WaveformError(f"{len(edges)} {name} edges, expected {len(operations)}")
+    return edges[-len(operations):]
 
 
 def split_at_sae(time, waves, column, start, stop, half):
