@@ -24,6 +24,8 @@ def build(cq_delay, stage_delay=None):
         waves[f"wl{row}"] = np.zeros_like(time)
     for bit in range(8):
         waves[f"cq{bit}"] = np.zeros_like(time)
+    for name in ("dl0", "dlb0", "s", "sb"):
+        waves[name] = np.full_like(time, VDD)
     for k, ((op, word, data), edge) in enumerate(zip(operations, edges)):
         window = (time >= edge + (stage_delay or 1.0)) & (time < edge + PERIOD / 2)
         for name in waves:
@@ -31,6 +33,10 @@ def build(cq_delay, stage_delay=None):
                 waves[name][window] = VDD
         if op != "r":
             continue
+        # the low data line and sense node fall 0.1 V a nanosecond from the edge
+        low = (time >= edge) & (time < edge + PERIOD / 2)
+        for name in ("dlb0", "sb") if data & 1 else ("dl0", "s"):
+            waves[name][low] = VDD - 0.1 * (time[low] - edge)
         for bit in range(8):
             later = time >= edge + cq_delay(k)
             waves[f"cq{bit}"][later] = VDD * ((data >> bit) & 1)
@@ -45,6 +51,12 @@ def test_known_access_is_the_slowest_read_in_both_orders():
         assert figures["pin_access_ns"] == pytest.approx(4.2, abs=2 * STEP)
         assert figures["bit_errors"] == 0
         assert len(lines) == len(reads)
+
+
+def test_sense_split_is_read_when_sae_crosses():
+    time, waves = build(lambda k: 3.0, stage_delay=1.5)
+    _, figures = read_path.evaluate(time, waves)
+    assert figures["sense_split_mv"] == pytest.approx(150.0, abs=2.0)
 
 
 def test_stage_times_are_counted_from_the_pin_edge():

@@ -57,7 +57,10 @@ STAGES = [
     ("QB0", "v(xcore.xctrl.qb0)", "any"),
 ]
 WORDLINES = [f"v(xcore.wl{r})" for r in range(c.ROWS)]
-SAVED = ["v(vdd)", "v(clk)"] + [node for _, node, _ in STAGES if node] + WORDLINES + [f"v(cq{i})" for i in range(c.BITS)]
+# bit 0's data lines and sense amplifier nodes, whose splits are read when SAE crosses mid-supply
+SPLITS = ["v(xcore.dl0)", "v(xcore.dlb0)", "v(xcore.xsa0.s)", "v(xcore.xsa0.sb)"]
+SAVED = (["v(vdd)", "v(clk)"] + [node for _, node, _ in STAGES if node] + WORDLINES
+         + [f"v(cq{i})" for i in range(c.BITS)] + SPLITS)
 
 
 def deck() -> str:
@@ -97,6 +100,7 @@ def evaluate(time, waves):
         raise WaveformError(f"{len(edges)} CLK edges, expected {len(OPERATIONS)}")
     lines = []
     access = []
+    splits = []
     bit_errors = 0
     first = True
     for (op, word, data), edge in zip(OPERATIONS, edges[-len(OPERATIONS):]):
@@ -110,6 +114,12 @@ def evaluate(time, waves):
             name = f"wl{word >> 1}" if node is None else column_name(node)
             at = first_crossing(time, waves[name], half, edge, stop, direction)
             parts.append(f"{label} {'-' if at is None else f'{at - edge:.3f}'}")
+        sae = first_crossing(time, waves["sae"], half, edge, stop, "rise")
+        if sae is None:
+            raise WaveformError(f"read of word {word}: SAE did not fire")
+        split = {name: 1000.0 * abs(float(np.interp(sae, time, waves[name])) - float(np.interp(sae, time, waves[bar])))
+                 for name, bar in (("dl0", "dlb0"), ("s", "sb"))}
+        parts.append(f"split at SAE {split['dl0']:.0f} mV on DL0, {split['s']:.0f} mV in the sense amplifier")
         crossings = [first_crossing(time, waves[f"cq{i}"], half, edge, stop, "any") for i in range(c.BITS)]
         for bit in range(c.BITS):
             if (float(np.interp(stop, time, waves[f"cq{bit}"])) > half) != bool((data >> bit) & 1):
@@ -119,15 +129,16 @@ def evaluate(time, waves):
         elif any(at is None for at in crossings):
             raise WaveformError(f"read of word {word}: CQ did not move on every bit")
         else:
+            splits.append(split["s"])
             access.append(max(crossings) - edge)
             parts.append(f"last CQ {access[-1]:.3f}")
         lines.append(f"read {word} ({data:#04x}): " + ", ".join(parts))
-    return lines, {"pin_access_ns": max(access), "bit_errors": bit_errors}
+    return lines, {"pin_access_ns": max(access), "sense_split_mv": min(splits), "bit_errors": bit_errors}
 
 
 def report(folder: Path) -> int:
     columns = ["vdd", "clk"] + [column_name(node) for _, node, _ in STAGES if node]
-    columns += [f"wl{r}" for r in range(c.ROWS)] + [f"cq{i}" for i in range(c.BITS)]
+    columns += [f"wl{r}" for r in range(c.ROWS)] + [f"cq{i}" for i in range(c.BITS)] + ["dl0", "dlb0", "s", "sb"]
     try:
         time, waves = read_waveforms(folder / "read_path.txt", columns)
         lines, figures = evaluate(time, waves)

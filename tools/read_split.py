@@ -28,9 +28,9 @@ SAVED = [
 CTRL_GROUPS = [
     ("XBRDY", "pwr"), ("XIDS", "pwr"), ("XBDS", "pwr"), ("XBCK", "clk"), ("XAG", "clk"), ("XACG", "clk"),
     ("XWG", "clk"), ("XCG", "clk"), ("XF", "reg"), ("XBA", "reg"), ("XACD", "acc"), ("XACC", "acc"),
-    ("XBACC", "acc"), ("XACB", "acc"), ("XIA0", "acc"), ("XPC", "pcb"), ("XBPC", "pcb"), ("XRWE", "rwl"),
+    ("XBACC", "acc"), ("XIACC", "acc"), ("XIA0", "acc"), ("XPC", "pcb"), ("XBPC", "pcb"), ("XRWE", "rwl"),
     ("XRWC", "rep"), ("XRD", "rep"), ("XRPG", "rep"), ("XPRBL", "rep"), ("XDP", "sae"), ("XDN", "sae"),
-    ("XDSL", "lat"), ("XWLE", "wlen"), ("XACE", "sel"), ("XSK", "sel"), ("XSL", "sel"),
+    ("XDSL", "lat"), ("XWLE", "wlen"), ("XISA", "sel"), ("XSL", "sel"), ("XBS", "sel"),
     ("XWE", "wr"), ("XBWE", "wr"), ("XWS", "wr"), ("XBW", "wr"), ("XG", "lat"), ("XL", "lat"), ("XQ", "out"),
 ]
 ROW_GROUPS = [("Xia", "adr"), ("Xp", "adr"), ("Xgrp", "en"), ("Xnor", "en"), ("Xdrv", "drv"), ("Xr", "rep"), ("XB", "bias")]

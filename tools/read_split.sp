@@ -131,13 +131,8 @@ XFD7 WCK D7 VSS VSS VDD_REG VDD_REG WD7 sky130_fd_sc_hd__dfxtp_1
 XACD ACK VSS VSS VDD_ACC VDD_ACC ACKD sky130_fd_sc_hd__clkdlybuf4s50_1  ; longer than flop clock to Q plus the address buffer
 XACC ACT ACKD VSS VSS VDD_ACC VDD_ACC ACCX sky130_fd_sc_hd__and2_1
 XBACC ACCX VSS VSS VDD_ACC VDD_ACC ACC sky130_fd_sc_hd__buf_2
+XIACC ACC VSS VSS VDD_ACC VDD_ACC ACCB sky130_fd_sc_hd__inv_1
 XIA0 CAQ0 VSS VSS VDD_ACC VDD_ACC CAQB0 sky130_fd_sc_hd__inv_1
-
-* inverted access phase, for the wordline enables and the precharge
-* Taken from ACKD in one gate rather than through ACC, so the wordline rises four gate delays
-* earlier. The row decoder decodes a new address in two stages and WLEN in one, so WLEN still
-* reaches the row NORs well after the address.
-XACB ACKD ACT VSS VSS VDD_ACC VDD_ACC ACCB sky130_fd_sc_hd__nand2_2  ; the nor2_4 WLEN gate, two column select gates and three small gates
 
 * precharge, off during an access and while RDY is low
 XPC RDYI ACCB VSS VSS VDD_PCB VDD_PCB PCBX sky130_fd_sc_hd__nand2_1
@@ -187,15 +182,13 @@ XDSL SAE VSS VSS VDD_LAT VDD_LAT SAEL sky130_fd_sc_hd__clkdlybuf4s15_1  ; drives
 * wordline enable, cut once the replica has tripped
 XWLE ACCB CUT VSS VSS VDD_WLEN VDD_WLEN WLEN sky130_fd_sc_hd__nor2_4  ; drives the four enable inputs of the row decoder
 
-* column selects, active low into the pMOS read mux
-* Raised once SAE fires, so the data lines stop following the bitlines down. They fall from
-* ACCE, a copy of the access phase taken from ACCB, so the read mux opens two gate delays
-* ahead of the wordline as it did when both came from ACC.
-XACE ACCB VSS VSS VDD_SEL VDD_SEL ACCE sky130_fd_sc_hd__inv_2
-XSK0 CAQ0 SAE VSS VSS VDD_SEL VDD_SEL SK0 sky130_fd_sc_hd__nor2_1
-XSK1 CAQB0 SAE VSS VSS VDD_SEL VDD_SEL SK1 sky130_fd_sc_hd__nor2_1
-XSL0 ACCE SK0 VSS VSS VDD_SEL VDD_SEL SEL0 sky130_fd_sc_hd__nand2_4  ; sixteen 2 um mux gates and 15 fF of wire
-XSL1 ACCE SK1 VSS VSS VDD_SEL VDD_SEL SEL1 sky130_fd_sc_hd__nand2_4
+* column selects
+* Dropped once SAE fires, so the data lines stop following the bitlines down.
+XISA SAE VSS VSS VDD_SEL VDD_SEL SAEB sky130_fd_sc_hd__inv_1
+XSL0 ACC CAQB0 SAEB VSS VSS VDD_SEL VDD_SEL SEL0X sky130_fd_sc_hd__nand3_1
+XSL1 ACC CAQ0 SAEB VSS VSS VDD_SEL VDD_SEL SEL1X sky130_fd_sc_hd__nand3_1
+XBS0 SEL0X VSS VSS VDD_SEL VDD_SEL SEL0 sky130_fd_sc_hd__buf_4
+XBS1 SEL1X VSS VSS VDD_SEL VDD_SEL SEL1 sky130_fd_sc_hd__buf_4
 
 * write pulse, for the whole high half of CLK
 XWE ACC WRQ VSS VSS VDD_WR VDD_WR WENX sky130_fd_sc_hd__and2_1
@@ -206,35 +199,49 @@ XBW0 WSEL0X VSS VSS VDD_WR VDD_WR WSEL0 sky130_fd_sc_hd__buf_4
 XBW1 WSEL1X VSS VSS VDD_WR VDD_WR WSEL1 sky130_fd_sc_hd__buf_4
 
 * output latches
-* Each is a pair of AND-OR-invert gates: SO sets and SOB clears it while SAEL, a delayed SAE,
-* is high. The sense amplifier follows the data lines while SAE is low, so the gating keeps a
-* write or a precharge from reaching CQ. CQ is taken from QB through one inverter, so a read
-* that raises CQ passes two gates after SAEL and one that lowers it three. SAEL arrives last
-* and sits on A1, next to the output in the nMOS stack.
-XLS0 SAEL SO0 QL0 VSS VSS VDD_LAT VDD_LAT QB0 sky130_fd_sc_hd__a21oi_1
-XLR0 SAEL SOB0 QB0 VSS VSS VDD_LAT VDD_LAT QL0 sky130_fd_sc_hd__a21oi_1
-XLS1 SAEL SO1 QL1 VSS VSS VDD_LAT VDD_LAT QB1 sky130_fd_sc_hd__a21oi_1
-XLR1 SAEL SOB1 QB1 VSS VSS VDD_LAT VDD_LAT QL1 sky130_fd_sc_hd__a21oi_1
-XLS2 SAEL SO2 QL2 VSS VSS VDD_LAT VDD_LAT QB2 sky130_fd_sc_hd__a21oi_1
-XLR2 SAEL SOB2 QB2 VSS VSS VDD_LAT VDD_LAT QL2 sky130_fd_sc_hd__a21oi_1
-XLS3 SAEL SO3 QL3 VSS VSS VDD_LAT VDD_LAT QB3 sky130_fd_sc_hd__a21oi_1
-XLR3 SAEL SOB3 QB3 VSS VSS VDD_LAT VDD_LAT QL3 sky130_fd_sc_hd__a21oi_1
-XLS4 SAEL SO4 QL4 VSS VSS VDD_LAT VDD_LAT QB4 sky130_fd_sc_hd__a21oi_1
-XLR4 SAEL SOB4 QB4 VSS VSS VDD_LAT VDD_LAT QL4 sky130_fd_sc_hd__a21oi_1
-XLS5 SAEL SO5 QL5 VSS VSS VDD_LAT VDD_LAT QB5 sky130_fd_sc_hd__a21oi_1
-XLR5 SAEL SOB5 QB5 VSS VSS VDD_LAT VDD_LAT QL5 sky130_fd_sc_hd__a21oi_1
-XLS6 SAEL SO6 QL6 VSS VSS VDD_LAT VDD_LAT QB6 sky130_fd_sc_hd__a21oi_1
-XLR6 SAEL SOB6 QB6 VSS VSS VDD_LAT VDD_LAT QL6 sky130_fd_sc_hd__a21oi_1
-XLS7 SAEL SO7 QL7 VSS VSS VDD_LAT VDD_LAT QB7 sky130_fd_sc_hd__a21oi_1
-XLR7 SAEL SOB7 QB7 VSS VSS VDD_LAT VDD_LAT QL7 sky130_fd_sc_hd__a21oi_1
-XQ0 QB0 VSS VSS VDD_OUT VDD_OUT CQ0 sky130_fd_sc_hd__inv_1
-XQ1 QB1 VSS VSS VDD_OUT VDD_OUT CQ1 sky130_fd_sc_hd__inv_1
-XQ2 QB2 VSS VSS VDD_OUT VDD_OUT CQ2 sky130_fd_sc_hd__inv_1
-XQ3 QB3 VSS VSS VDD_OUT VDD_OUT CQ3 sky130_fd_sc_hd__inv_1
-XQ4 QB4 VSS VSS VDD_OUT VDD_OUT CQ4 sky130_fd_sc_hd__inv_1
-XQ5 QB5 VSS VSS VDD_OUT VDD_OUT CQ5 sky130_fd_sc_hd__inv_1
-XQ6 QB6 VSS VSS VDD_OUT VDD_OUT CQ6 sky130_fd_sc_hd__inv_1
-XQ7 QB7 VSS VSS VDD_OUT VDD_OUT CQ7 sky130_fd_sc_hd__inv_1
+* Set by SO and cleared by SOB while SAEL, a buffered SAE, is high. The sense amplifier
+* follows the data lines while SAE is low, so the gates keep a write or a precharge from
+* reaching CQ.
+XGS0 SO0 SAEL VSS VSS VDD_LAT VDD_LAT SOG0 sky130_fd_sc_hd__and2_1
+XGR0 SOB0 SAEL VSS VSS VDD_LAT VDD_LAT SOBG0 sky130_fd_sc_hd__and2_1
+XGS1 SO1 SAEL VSS VSS VDD_LAT VDD_LAT SOG1 sky130_fd_sc_hd__and2_1
+XGR1 SOB1 SAEL VSS VSS VDD_LAT VDD_LAT SOBG1 sky130_fd_sc_hd__and2_1
+XGS2 SO2 SAEL VSS VSS VDD_LAT VDD_LAT SOG2 sky130_fd_sc_hd__and2_1
+XGR2 SOB2 SAEL VSS VSS VDD_LAT VDD_LAT SOBG2 sky130_fd_sc_hd__and2_1
+XGS3 SO3 SAEL VSS VSS VDD_LAT VDD_LAT SOG3 sky130_fd_sc_hd__and2_1
+XGR3 SOB3 SAEL VSS VSS VDD_LAT VDD_LAT SOBG3 sky130_fd_sc_hd__and2_1
+XGS4 SO4 SAEL VSS VSS VDD_LAT VDD_LAT SOG4 sky130_fd_sc_hd__and2_1
+XGR4 SOB4 SAEL VSS VSS VDD_LAT VDD_LAT SOBG4 sky130_fd_sc_hd__and2_1
+XGS5 SO5 SAEL VSS VSS VDD_LAT VDD_LAT SOG5 sky130_fd_sc_hd__and2_1
+XGR5 SOB5 SAEL VSS VSS VDD_LAT VDD_LAT SOBG5 sky130_fd_sc_hd__and2_1
+XGS6 SO6 SAEL VSS VSS VDD_LAT VDD_LAT SOG6 sky130_fd_sc_hd__and2_1
+XGR6 SOB6 SAEL VSS VSS VDD_LAT VDD_LAT SOBG6 sky130_fd_sc_hd__and2_1
+XGS7 SO7 SAEL VSS VSS VDD_LAT VDD_LAT SOG7 sky130_fd_sc_hd__and2_1
+XGR7 SOB7 SAEL VSS VSS VDD_LAT VDD_LAT SOBG7 sky130_fd_sc_hd__and2_1
+XLA0 SOBG0 QB0 VSS VSS VDD_LAT VDD_LAT QL0 sky130_fd_sc_hd__nor2_1
+XLB0 SOG0 QL0 VSS VSS VDD_LAT VDD_LAT QB0 sky130_fd_sc_hd__nor2_1
+XLA1 SOBG1 QB1 VSS VSS VDD_LAT VDD_LAT QL1 sky130_fd_sc_hd__nor2_1
+XLB1 SOG1 QL1 VSS VSS VDD_LAT VDD_LAT QB1 sky130_fd_sc_hd__nor2_1
+XLA2 SOBG2 QB2 VSS VSS VDD_LAT VDD_LAT QL2 sky130_fd_sc_hd__nor2_1
+XLB2 SOG2 QL2 VSS VSS VDD_LAT VDD_LAT QB2 sky130_fd_sc_hd__nor2_1
+XLA3 SOBG3 QB3 VSS VSS VDD_LAT VDD_LAT QL3 sky130_fd_sc_hd__nor2_1
+XLB3 SOG3 QL3 VSS VSS VDD_LAT VDD_LAT QB3 sky130_fd_sc_hd__nor2_1
+XLA4 SOBG4 QB4 VSS VSS VDD_LAT VDD_LAT QL4 sky130_fd_sc_hd__nor2_1
+XLB4 SOG4 QL4 VSS VSS VDD_LAT VDD_LAT QB4 sky130_fd_sc_hd__nor2_1
+XLA5 SOBG5 QB5 VSS VSS VDD_LAT VDD_LAT QL5 sky130_fd_sc_hd__nor2_1
+XLB5 SOG5 QL5 VSS VSS VDD_LAT VDD_LAT QB5 sky130_fd_sc_hd__nor2_1
+XLA6 SOBG6 QB6 VSS VSS VDD_LAT VDD_LAT QL6 sky130_fd_sc_hd__nor2_1
+XLB6 SOG6 QL6 VSS VSS VDD_LAT VDD_LAT QB6 sky130_fd_sc_hd__nor2_1
+XLA7 SOBG7 QB7 VSS VSS VDD_LAT VDD_LAT QL7 sky130_fd_sc_hd__nor2_1
+XLB7 SOG7 QL7 VSS VSS VDD_LAT VDD_LAT QB7 sky130_fd_sc_hd__nor2_1
+XQ0 QL0 VSS VSS VDD_OUT VDD_OUT CQ0 sky130_fd_sc_hd__buf_1
+XQ1 QL1 VSS VSS VDD_OUT VDD_OUT CQ1 sky130_fd_sc_hd__buf_1
+XQ2 QL2 VSS VSS VDD_OUT VDD_OUT CQ2 sky130_fd_sc_hd__buf_1
+XQ3 QL3 VSS VSS VDD_OUT VDD_OUT CQ3 sky130_fd_sc_hd__buf_1
+XQ4 QL4 VSS VSS VDD_OUT VDD_OUT CQ4 sky130_fd_sc_hd__buf_1
+XQ5 QL5 VSS VSS VDD_OUT VDD_OUT CQ5 sky130_fd_sc_hd__buf_1
+XQ6 QL6 VSS VSS VDD_OUT VDD_OUT CQ6 sky130_fd_sc_hd__buf_1
+XQ7 QL7 VSS VSS VDD_OUT VDD_OUT CQ7 sky130_fd_sc_hd__buf_1
 
 * wire loads, about 100 um of metal across eight columns
 Cpcb PCB VSS 15f
