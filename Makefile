@@ -39,6 +39,8 @@ generated:
 	$(PYTHON) tools/ctrl_phase.py
 	$(PYTHON) tools/read_split.py
 	$(PYTHON) tools/read_path.py
+	$(PYTHON) tools/read_path.py drawn
+	$(PYTHON) tools/readpower_kit.py
 
 # The committed typed-out files must be what their scripts write now.
 check-generated:
@@ -60,6 +62,10 @@ check-generated:
 	diff -q $(BUILD)/regen/read_split.sp tools/read_split.sp
 	$(PYTHON) tools/read_path.py $(BUILD)/regen/read_path.sp
 	diff -q $(BUILD)/regen/read_path.sp tools/read_path.sp
+	$(PYTHON) tools/read_path.py drawn $(BUILD)/regen/read_path_drawn.sp
+	diff -q $(BUILD)/regen/read_path_drawn.sp tools/read_path_drawn.sp
+	$(PYTHON) tools/readpower_kit.py $(BUILD)/regen/readpower_kit.sp
+	diff -q $(BUILD)/regen/readpower_kit.sp tools/readpower_kit.sp
 
 test:
 	$(PYTHON) -m pytest -q
@@ -67,6 +73,7 @@ test:
 check: rtl check-generated test
 	signoff validate signoff/eismark.toml
 	signoff validate signoff/array.toml
+	signoff validate signoff/readpath.toml
 
 logic: rtl
 	$(PYTHON) benches/logic/run_logic.py

@@ -294,3 +294,9 @@ the first whole circuit. Their status is from the whole sign-off run of commit e
      - CI's printed wall time, and the table of bench times in the CI time document
      - missed, 4904 s on 8 cores and about 604 minutes of runs in the whole run of 0424346
        (pending)
+   * - 36
+     - Kit cells in our blocks simulated plain; reads timed from the core's CLK.
+     - hides access time
+     - Read path with every kit cell extracted, timed from the CLK pin; CQ from QB.
+     - read_path, access_time_kit_layout
+     - missed, 5.31 ns at ss_cold (design run; pending)

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Type out tools/read_path.sp, a few reads timed stage by stage from the macro's CLK pin.
 
+`read_path.py drawn [PATH]` types out tools/read_path_drawn.sp, the same deck for the drawn
+array's extracted netlist, which is flat: a bit cell's node xc0_0.q is xc0_0_q there.
+
 `read_path.py report` reads the run's read_path.txt in $SIGNOFF_DIR and prints when each
 stage of every read crossed half VDD, counted from the CLK pin's edge.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,7 +35,8 @@ OPERATIONS = [
     ("r", 30, 0x00),
     ("r", 31, 0xFF),
 ]
-MAX_STEP_PS = 20
+# The solver's own error control sets the steps on the edges, as in the readwrite bench.
+MAX_STEP_NS = 10
 
 # (label, node, direction) in path order; the wordline is the read row's
 STAGES = [
@@ -52,6 +57,8 @@ STAGES = [
     ("RBL", "v(xcore.rbl)", "fall"),
     ("CUT", "v(xcore.xctrl.cut)", "rise"),
     ("SAE", "v(xcore.sae)", "rise"),
+    ("SO0", "v(xcore.so0)", "rise"),
+    ("SOB0", "v(xcore.sob0)", "rise"),
     ("SAEL", "v(xcore.xctrl.sael)", "rise"),
     ("QL0", "v(xcore.xctrl.ql0)", "any"),
     ("QB0", "v(xcore.xctrl.qb0)", "any"),
@@ -63,14 +70,19 @@ SAVED = (["v(vdd)", "v(clk)"] + [node for _, node, _ in STAGES if node] + WORDLI
          + [f"v(cq{i})" for i in range(c.BITS)] + SPLITS)
 
 
-def deck() -> str:
+def deck(drawn: bool = False) -> str:
     events = c.cycles(OPERATIONS, decks.POWERED_START_NS)
     stop = decks.POWERED_START_NS + (len(OPERATIONS) + 1) * c.PERIOD_NS
     lines = decks.sequenced_reads(
         ["Eismark read path: reads timed stage by stage from the macro's CLK pin",
          "* Typed out by tools/read_path.py, do not edit by hand", decks.SOLVER, decks.CLOCKED],
-        events, SAVED, f"tran 5p {stop:g}n 0 {MAX_STEP_PS}p", "read_path.txt")
-    return "\n".join(lines) + "\n"
+        events, SAVED, f"tran 50p {stop:g}n 0 {MAX_STEP_NS}n", "read_path.txt",
+        after_core=c.kit_cell_anchors())
+    text = "\n".join(lines) + "\n"
+    if drawn:
+        text = text.replace(lines[0], lines[0].replace("read path:", "read path on the drawn array:"), 1)
+        text = re.sub(r"\.xarr\.(xc\d+_\d+)\.(qb?)\)", r".xarr.\1_\2)", text)
+    return text
 
 
 def column_name(node):
@@ -154,6 +166,11 @@ def report(folder: Path) -> int:
 def main(argv) -> int:
     if len(argv) > 1 and argv[1] == "report":
         return report(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    if len(argv) > 1 and argv[1] == "drawn":
+        default = Path(__file__).resolve().with_name("read_path_drawn.sp")
+        target = Path(argv[2]) if len(argv) > 2 else default
+        target.write_text(deck(drawn=True))
+        return 0
     target = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().with_suffix(".sp")
     target.write_text(deck())
     return 0

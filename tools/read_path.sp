@@ -194,10 +194,33 @@ XSQ7 CQ7 0 0 VDD VDD CQN7 sky130_fd_sc_hd__inv_1
 .ic v(xcore.xarr.xc15_10.qb)={vdd} v(xcore.xarr.xc15_11.q)={vdd} v(xcore.xarr.xc15_11.qb)=0 v(xcore.xarr.xc15_12.q)=0 v(xcore.xarr.xc15_12.qb)={vdd} v(xcore.xarr.xc15_13.q)={vdd}
 .ic v(xcore.xarr.xc15_13.qb)=0 v(xcore.xarr.xc15_14.q)=0 v(xcore.xarr.xc15_14.qb)={vdd} v(xcore.xarr.xc15_15.q)={vdd} v(xcore.xarr.xc15_15.qb)=0
 
-.save v(vdd) v(clk) v(cclk) v(xcore.xctrl.ck) v(xcore.xctrl.ack) v(xcore.xctrl.caq1) v(xcore.ra0) v(xcore.xctrl.ackd) v(xcore.xctrl.acc) v(xcore.xctrl.accb) v(xcore.pcb) v(xcore.sel0) v(xcore.sel1) v(xcore.wlen) v(xcore.rwl) v(xcore.rbl) v(xcore.xctrl.cut) v(xcore.sae) v(xcore.xctrl.sael) v(xcore.xctrl.ql0) v(xcore.xctrl.qb0) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(xcore.dl0) v(xcore.dlb0) v(xcore.xsa0.s) v(xcore.xsa0.sb)
+* one of each kit cell that the core places, every pin on ground: where the configuration
+* takes kit cells from their layout, the cells file then defines each from it before the
+* blocks' plain copies, and ngspice keeps the first definition
+XKIT_and2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__and2_1
+XKIT_and3_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__and3_1
+XKIT_buf_1 0 0 0 0 0 0 sky130_fd_sc_hd__buf_1
+XKIT_buf_2 0 0 0 0 0 0 sky130_fd_sc_hd__buf_2
+XKIT_buf_4 0 0 0 0 0 0 sky130_fd_sc_hd__buf_4
+XKIT_buf_8 0 0 0 0 0 0 sky130_fd_sc_hd__buf_8
+XKIT_clkbuf_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkbuf_1
+XKIT_clkdlybuf4s15_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s15_1
+XKIT_clkdlybuf4s25_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s25_1
+XKIT_clkdlybuf4s50_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s50_1
+XKIT_dfrtp_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__dfrtp_1
+XKIT_dfxtp_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__dfxtp_1
+XKIT_dlclkp_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__dlclkp_1
+XKIT_inv_1 0 0 0 0 0 0 sky130_fd_sc_hd__inv_1
+XKIT_nand2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__nand2_1
+XKIT_nand3_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__nand3_1
+XKIT_nor2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__nor2_1
+XKIT_nor2_4 0 0 0 0 0 0 0 sky130_fd_sc_hd__nor2_4
+XKIT_or2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__or2_1
+
+.save v(vdd) v(clk) v(cclk) v(xcore.xctrl.ck) v(xcore.xctrl.ack) v(xcore.xctrl.caq1) v(xcore.ra0) v(xcore.xctrl.ackd) v(xcore.xctrl.acc) v(xcore.xctrl.accb) v(xcore.pcb) v(xcore.sel0) v(xcore.sel1) v(xcore.wlen) v(xcore.rwl) v(xcore.rbl) v(xcore.xctrl.cut) v(xcore.sae) v(xcore.so0) v(xcore.sob0) v(xcore.xctrl.sael) v(xcore.xctrl.ql0) v(xcore.xctrl.qb0) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(xcore.dl0) v(xcore.dlb0) v(xcore.xsa0.s) v(xcore.xsa0.sb)
 
 .control
-tran 5p 200n 0 20p
-wrdata read_path.txt v(vdd) v(clk) v(cclk) v(xcore.xctrl.ck) v(xcore.xctrl.ack) v(xcore.xctrl.caq1) v(xcore.ra0) v(xcore.xctrl.ackd) v(xcore.xctrl.acc) v(xcore.xctrl.accb) v(xcore.pcb) v(xcore.sel0) v(xcore.sel1) v(xcore.wlen) v(xcore.rwl) v(xcore.rbl) v(xcore.xctrl.cut) v(xcore.sae) v(xcore.xctrl.sael) v(xcore.xctrl.ql0) v(xcore.xctrl.qb0) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(xcore.dl0) v(xcore.dlb0) v(xcore.xsa0.s) v(xcore.xsa0.sb)
+tran 50p 200n 0 10n
+wrdata read_path.txt v(vdd) v(clk) v(cclk) v(xcore.xctrl.ck) v(xcore.xctrl.ack) v(xcore.xctrl.caq1) v(xcore.ra0) v(xcore.xctrl.ackd) v(xcore.xctrl.acc) v(xcore.xctrl.accb) v(xcore.pcb) v(xcore.sel0) v(xcore.sel1) v(xcore.wlen) v(xcore.rwl) v(xcore.rbl) v(xcore.xctrl.cut) v(xcore.sae) v(xcore.so0) v(xcore.sob0) v(xcore.xctrl.sael) v(xcore.xctrl.ql0) v(xcore.xctrl.qb0) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6) v(cq7) v(xcore.dl0) v(xcore.dlb0) v(xcore.xsa0.s) v(xcore.xsa0.sb)
 .endc
 .end

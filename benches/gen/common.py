@@ -1,5 +1,6 @@
 """Pieces shared by the generated core benches: the tester's pins and the cell names."""
 
+import os
 from pathlib import Path
 
 ROWS = 16
@@ -72,6 +73,58 @@ def core_instance(clock="CLK", sequencer_inputs=False):
         lines.append("* the sequencer's input gate on each CQ")
         for i in range(BITS):
             lines.append(f"XSQ{i} CQ{i} 0 0 VDD VDD CQN{i} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+KIT_LIBRARY = "sky130_fd_sc_hd"
+# the core's own blocks that place kit cells
+KIT_USERS = ["header", "ctrl"]
+
+
+def kit_cells_of_core(cells_dir=None):
+    """The kit cells that the core's blocks place, sorted by name."""
+    folder = Path(cells_dir) if cells_dir else Path(__file__).resolve().parents[2] / "cells"
+    found = set()
+    for block in KIT_USERS:
+        for line in (folder / f"{block}.spice").read_text().splitlines():
+            words = line.split(";")[0].split()
+            if words and words[0][0] in "Xx" and words[-1].startswith(f"{KIT_LIBRARY}__"):
+                found.add(words[-1])
+    return sorted(found)
+
+
+def kit_ports(kit_file=None):
+    """Port count of every cell in the kit's SPICE netlist of the library."""
+    if kit_file is None:
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        kit = os.environ.get("PDK", "sky130A")
+        kit_file = Path(root) / kit / "libs.ref" / KIT_LIBRARY / "spice" / f"{KIT_LIBRARY}.spice"
+    ports = {}
+    for line in Path(kit_file).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1]] = len(words) - 2
+    return ports
+
+
+def kit_cell_anchors(cells_dir=None, kit_file=None):
+    """One unpowered instance of each kit cell that the core places, every pin on ground.
+
+    With parasitics = "c" signoff writes a bench's cells file with the extracted netlist of
+    each kit cell that the deck itself places, and the plain netlist of each kit cell that our
+    own blocks place, after it; ngspice keeps the first definition of a name. These instances
+    make every kit cell inside the core the extracted one. They sit after the core, so its
+    devices draw the same mismatch, and carry no current.
+    """
+    ports = kit_ports(kit_file)
+    lines = ["* one of each kit cell that the core places, every pin on ground: where the configuration",
+             "* takes kit cells from their layout, the cells file then defines each from it before the",
+             "* blocks' plain copies, and ngspice keeps the first definition"]
+    for name in kit_cells_of_core(cells_dir):
+        if name not in ports:
+            raise ValueError(f"{name} is not in the kit's netlist")
+        short = name.split("__", 1)[1]
+        lines.append(f"XKIT_{short} " + " ".join(["0"] * ports[name]) + f" {name}")
     return lines
 
 

@@ -310,14 +310,16 @@ def readwrite():
         events, READWRITE_SAVED, f"tran 50p {stop}n 0 10n", "readwrite.txt")
 
 
-def sequenced_reads(head, events, saved, tran, output):
+def sequenced_reads(head, events, saved, tran, output, after_core=()):
     """A clocked deck from the powered state with the inverse checkerboard stored, the core
-    clocked through the sequencer's gate, that writes the saved vectors to output."""
+    clocked through the sequencer's gate, that writes the saved vectors to output. Lines of
+    after_core come after the core's powered state."""
     return [
         *head,
         "",
         *powered_core(events, c.checkerboard_bits(1), sequencer=True),
         "",
+        *([*after_core, ""] if after_core else []),
         ".save " + " ".join(saved),
         "",
         ".control",
@@ -335,7 +337,9 @@ READWRITE_SAVED = (["v(vdd)", "v(clk)", "v(cclk)"] + [f"v(cq{i})" for i in range
 POWERED_SAVED = ["v(vdd)", "v(xcore.vdda)", "v(rdy)"]
 
 
-def readpower():
+def readpower(kit_layout=False):
+    """The read power deck. With kit_layout, one unpowered instance of each kit cell of the core
+    follows it, so that a configuration that extracts kit cells extracts every one."""
     operations = [("r", word, 0) for word in range(c.WORDS)]
     start = POWERED_START_NS
     events = c.cycles(operations, start)
@@ -359,6 +363,7 @@ def readpower():
         "",
         *c.powered_state(c.checkerboard_bits()),
         "",
+        *([*c.kit_cell_anchors(), ""] if kit_layout else []),
         ".save v(vdd) i(vsup) i(vtst) v(xcore.sae) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(clk) "
         "v(xcore.vdda) v(rdy)",
         "",
