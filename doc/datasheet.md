@@ -6,8 +6,10 @@ as ordinary memory. The response is a device fingerprint, and its change after a
 the record that lets a chip maker reject a recycled part.
 
 Every figure below names the run that made it and whether it comes from the schematic
-(pre-layout, with estimated wire loads and junction areas on every device), from the
-extracted layout or from the model. The array is drawn and judged on its own (DRC, LVS,
+(pre-layout, with estimated wire loads and junction areas on every device that we draw), from
+the extracted layout or from the model. In the schematic figures the kit's standard cells
+inside our blocks come from the kit's plain netlists, without junction areas or internal
+wiring, except where a line says that every kit cell is taken from its layout. The array is drawn and judged on its own (DRC, LVS,
 extraction and its leakage on the extracted netlist), but the macro's figures are still
 taken on the schematic array.
 
@@ -30,7 +32,9 @@ taken on the schematic array.
 | Parameter | Value | Source |
 |---|---|---|
 | Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns on the routed sequencer with its extracted parasitics (whole run of 5d2a9ba) |
-| Clock to read data | 1.75 (ff_hot) to 3.83 ns (ss_cold) | readwrite bench, all five corners (whole run of 5d2a9ba, schematic) |
+| Clock to read data, from the core's CLK | 1.92 (ff_hot) to 4.14 ns (ss_cold) | readwrite bench, all five corners, the kit cells inside our blocks plain (whole run of 5867ef0, schematic) |
+| Clock to read data, from the CLK pin | 2.00 (ff_hot) to 4.32 ns (ss_cold) | the same runs, through the sequencer's clock gate |
+| Clock to read data, from the CLK pin, every kit cell from its layout | 2.33 (ff_hot) to 5.31 ns (ss_cold); on the drawn array 2.40 (ff_hot) to 5.44 ns (ss_cold) | read path bench, all five corners, nominal devices (whole run of 5867ef0, schematic; design runs of tools/readpath_drawn.toml, extracted array). The 5 ns limit is missed at ss_cold (signoff/pending) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | header bench, all five corners (whole run of 5d2a9ba, schematic) |
 | RDY to READY | 260 clock cycles | sequencer RTL simulation, counted by its logic bench (whole run of 5d2a9ba) |
 | Inputs | change half a period before the rising CLK that samples them | as driven by the testbenches; no setup or hold time of the core pins was characterised |
@@ -61,8 +65,8 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-Each figure below names its run: the whole sign-off run of commit 5d2a9ba (CI on a clean
-clone). All are from the schematic. The README's table of results lists every row, with its
+Each figure below names its run: the whole sign-off run of commit 5d2a9ba or 5867ef0 (CI on a
+clean clone), or a design run. All are from the schematic. The README's table of results lists every row, with its
 corners.
 
 | Figure | Value | Conditions |
@@ -70,9 +74,11 @@ corners.
 | Ones in the power-up response | 46.9 and 47.3% | macro, tt, two mismatch samples (5d2a9ba) |
 | Cells changing value between 100 ns and 2 us board ramps | 0 to 0.78% | all five corners, two samples each (5d2a9ba) |
 | Cells changing value between -5 and 85 C | 0 and 0% | tt, two samples (5d2a9ba) |
-| Clock to read data | 1.75 to 3.83 ns | ff_hot to ss_cold (5d2a9ba) |
+| Clock to read data from the CLK pin | 2.00 to 4.32 ns | ff_hot to ss_cold, the kit cells inside our blocks plain (5867ef0) |
+| The same, every kit cell from its layout | 2.33 to 5.31 ns, over the 5 ns limit at ss_cold | ff_hot to ss_cold, read path bench (5867ef0) |
 | Read static noise margin | 348 mV at worst | all five corners (5d2a9ba) |
-| Read power at 50 MHz | 197.0 and 198.5 uW | tt, two samples (5d2a9ba) |
+| Read power at 50 MHz | 199.2 and 199.8 uW | tt, two samples, the kit cells inside our blocks plain (5867ef0) |
+| The same, every kit cell from its layout | 229.1 and 230.7 uW, over the 200 uW limit | tt, two samples (design run of tools/readpower_kit.sp) |
 | Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (5d2a9ba) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |

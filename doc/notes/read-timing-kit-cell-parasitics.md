@@ -1,8 +1,9 @@
 # Clock to read data with the kit cells' own parasitics
 
 Figures in this note come from design runs with `signoff sim` on the working tree between
-commit ee8507c and the commit that added this note, on the schematic array unless a line says
-drawn array, nominal devices unless a line gives samples. "From their layout" means each kit
+commit ee8507c and commit 5867ef0, and from the whole CI runs of 42adf79 and 5867ef0 where a
+line says so; on the schematic array unless a line says drawn array, nominal devices unless a
+line gives samples. "From their layout" means each kit
 cell extracted by signoff from the kit's layout (parasitics "c"); "plain" means the kit's SPICE
 netlists, which carry no junction areas and none of the cells' internal wiring.
 
@@ -59,7 +60,7 @@ waited for two stages after the latch.
    output stage instead of two. The inv_2 has the buf_1's devices and kinds, so the dies stay.
    5.31 to 5.07 ns at ss_cold, but the macro's readpower bench at tt (two samples, the kit
    cells inside our blocks plain, as the macro's configuration runs it) then drew 199.99 and
-   200.10 uW against 200, where the control block of b43522c meets the row. Not kept.
+   200.10 uW against 200, where the control block of b43522c drew 199.20 and 199.78 uW (whole run of 5867ef0). Not kept.
 3. On top of attempt 2, the output latch enable from two inverters or gates in place of its
    delay cell (table below; ss_cold, read path bench on the schematic array; read power as in
    attempt 2). In every
@@ -97,11 +98,11 @@ directions, and no candidate's enable draws that much itself.
 | read path, CLK pin to the last CQ | schematic | 5.31 ns | 3.09 ns | 2.33 ns | 3.89 ns | 3.89 ns |
 | read path, CLK pin to the last CQ | drawn, extracted | 5.44 ns | 3.15 ns | 2.40 ns | 3.97 ns | 4.00 ns |
 
-Every bit read right in both. Both rows are from design runs, the schematic one of signoff/readpath.toml and the drawn one
-of tools/readpath_drawn.toml.
+Every bit read right in both. The schematic row is from the whole run of 5867ef0 (signoff/readpath.toml), the drawn one
+from design runs of tools/readpath_drawn.toml.
 
 What is left: every change that shortened the path in the control block either drew other dies
-or took read power over its limit, which the macro's configuration meets narrowly with
+or took read power over its limit, which the macro's configuration meets by 0.22 uW with
 the kit cells inside our blocks plain and misses by about 30 uW with them from their layout.
 The read path and read power have to be reworked together, for instance a bitline swing that
 ends sooner or fewer clocked registers on each read, before the output latch enable or the
