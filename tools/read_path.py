@@ -81,7 +81,10 @@ def deck(drawn: bool = False) -> str:
     text = "\n".join(lines) + "\n"
     if drawn:
         text = text.replace(lines[0], lines[0].replace("read path:", "read path on the drawn array:"), 1)
-        text = re.sub(r"\.xarr\.(xc\d+_\d+)\.(qb?)\)", r".xarr.\1_\2)", text)
+        text, renamed = re.subn(r"\.xarr\.(xc\d+_\d+)\.(qb?)\)", r".xarr.\1_\2)", text)
+        if renamed != 2 * c.ROWS * c.COLUMNS:
+            raise ValueError(f"renamed {renamed} bit cell nodes for the drawn array, "
+                             f"expected {2 * c.ROWS * c.COLUMNS}")
     return text
 
 

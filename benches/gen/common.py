@@ -77,16 +77,17 @@ def core_instance(clock="CLK", sequencer_inputs=False):
 
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
-# the core's own blocks that place kit cells
-KIT_USERS = ["header", "ctrl"]
 
 
 def kit_cells_of_core(cells_dir=None):
-    """The kit cells that the core's blocks place, sorted by name."""
+    """The kit cells that the blocks in cells/ place, sorted by name.
+
+    Every block file is read, so a kit cell added to any block is found without a list here.
+    """
     folder = Path(cells_dir) if cells_dir else Path(__file__).resolve().parents[2] / "cells"
     found = set()
-    for block in KIT_USERS:
-        for line in (folder / f"{block}.spice").read_text().splitlines():
+    for path in sorted(folder.glob("*.spice")):
+        for line in path.read_text().splitlines():
             words = line.split(";")[0].split()
             if words and words[0][0] in "Xx" and words[-1].startswith(f"{KIT_LIBRARY}__"):
                 found.add(words[-1])

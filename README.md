@@ -57,7 +57,7 @@ of open items.
 | Checkerboard and inverse, bit errors | 0 | 0 at every corner (5867ef0) | all five |
 | Clock to read data, from the core's CLK | at most 5 ns | 1.92 (ff_hot) to 4.14 ns (ss_cold), the kit cells inside our blocks from their plain netlists (5867ef0) | all five |
 | Clock to read data from the CLK pin (own) | at most 5 ns | 2.00 (ff_hot) to 4.32 ns (ss_cold), the kit cells inside our blocks from their plain netlists (5867ef0) | all five |
-| Clock to read data from the CLK pin, every kit cell from its layout (own; read path bench) | at most 5 ns | 5.31 ns at ss_cold missed, 2.33 (ff_hot) to 3.89 ns at the other corners met, every bit read right (5867ef0, signoff/readpath.toml, nominal devices; signoff/pending); on the drawn array 5.44 ns at ss_cold and 2.40 to 4.00 ns at the other corners (design runs, extracted array) | all five |
+| Clock to read data from the CLK pin, every kit cell from its layout (own; read path bench) | at most 5 ns | 5.31 ns at ss_cold missed, 2.33 (ff_hot) to 3.89 ns at the other corners met, every bit read right (5867ef0, signoff/readpath.toml, nominal devices; signoff/pending); on the drawn array 5.44 ns at ss_cold and 2.40 to 4.00 ns at the other corners (design runs on 5867ef0, extracted array) | all five |
 | Read access, stretch | at most 2.5 ns | 1.92 ns at ff_hot met, 2.53 (tt), 3.13 (fs_cold), 3.17 (sf_hot) and 4.14 ns (ss_cold) missed, from the core's CLK (5867ef0) | all five |
 | Bitline split when SAE fires (own) | at least 150 mV | 172 mV at ff_hot, 287 to 361 mV at the other corners (5867ef0) | all five |
 | Unselected wordline during accesses (own) | at most 0.1 V | 34 to 56 mV (5867ef0) | all five |
@@ -93,7 +93,7 @@ of open items.
 | Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (5867ef0) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
 | Array leakage | at most 1 uA | 0.0160 and 0.0162 uA on the header device (5867ef0); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 5867ef0, extracted) | ff_hot, two samples |
 | Power-up flips between -5 and 85 C, stretch | at most 8% | 0 and 0% (5867ef0) | tt, two samples |
-| Read power at 50 MHz | at most 200 uW | 199.20 and 199.78 uW, with the tester's pin buffers apart and the kit cells inside our blocks from their plain netlists (5867ef0); 229.09 and 230.65 uW with every kit cell from its layout (design run of tools/readpower_kit.sp, unmet, signoff/pending) | tt, two samples |
+| Read power at 50 MHz | at most 200 uW | 199.20 and 199.78 uW, with the tester's pin buffers apart and the kit cells inside our blocks from their plain netlists (5867ef0); 229.09 and 230.65 uW with every kit cell from its layout (design run of tools/readpower_kit.sp on 5867ef0, schematic; unmet, signoff/pending) | tt, two samples |
 | Bitline swing when SAE fires (own) | at most 0.5 V | 0.33 and 0.37 V (5867ef0) | tt, two samples |
 | Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.49 and 0.61 points: transistors 44.5 and 47.3%, model 45.0 and 46.7% (5867ef0; model and schematic) | tt, two samples |
 | Cells whose fresh value is the model's likelier value (own) | at least 90% | 98.8 and 100% (5867ef0; model and schematic) | tt, two samples |

@@ -34,7 +34,7 @@ taken on the schematic array.
 | Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns on the routed sequencer with its extracted parasitics (whole run of 5d2a9ba) |
 | Clock to read data, from the core's CLK | 1.92 (ff_hot) to 4.14 ns (ss_cold) | readwrite bench, all five corners, the kit cells inside our blocks plain (whole run of 5867ef0, schematic) |
 | Clock to read data, from the CLK pin | 2.00 (ff_hot) to 4.32 ns (ss_cold) | the same runs, through the sequencer's clock gate |
-| Clock to read data, from the CLK pin, every kit cell from its layout | 2.33 (ff_hot) to 5.31 ns (ss_cold); on the drawn array 2.40 (ff_hot) to 5.44 ns (ss_cold) | read path bench, all five corners, nominal devices (whole run of 5867ef0, schematic; design runs of tools/readpath_drawn.toml, extracted array). The 5 ns limit is missed at ss_cold (signoff/pending) |
+| Clock to read data, from the CLK pin, every kit cell from its layout | 2.33 (ff_hot) to 5.31 ns (ss_cold); on the drawn array 2.40 (ff_hot) to 5.44 ns (ss_cold) | read path bench, all five corners, nominal devices (whole run of 5867ef0, schematic; design runs of tools/readpath_drawn.toml on 5867ef0, extracted array). The 5 ns limit is missed at ss_cold (signoff/pending) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | header bench, all five corners (whole run of 5d2a9ba, schematic) |
 | RDY to READY | 260 clock cycles | sequencer RTL simulation, counted by its logic bench (whole run of 5d2a9ba) |
 | Inputs | change half a period before the rising CLK that samples them | as driven by the testbenches; no setup or hold time of the core pins was characterised |
@@ -78,7 +78,7 @@ corners.
 | The same, every kit cell from its layout | 2.33 to 5.31 ns, over the 5 ns limit at ss_cold | ff_hot to ss_cold, read path bench (5867ef0) |
 | Read static noise margin | 348 mV at worst | all five corners (5d2a9ba) |
 | Read power at 50 MHz | 199.2 and 199.8 uW | tt, two samples, the kit cells inside our blocks plain (5867ef0) |
-| The same, every kit cell from its layout | 229.1 and 230.7 uW, over the 200 uW limit | tt, two samples (design run of tools/readpower_kit.sp) |
+| The same, every kit cell from its layout | 229.1 and 230.7 uW, over the 200 uW limit | tt, two samples (design run of tools/readpower_kit.sp on 5867ef0, schematic) |
 | Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (5d2a9ba) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |

@@ -99,7 +99,7 @@ directions, and no candidate's enable draws that much itself.
 | read path, CLK pin to the last CQ | drawn, extracted | 5.44 ns | 3.15 ns | 2.40 ns | 3.97 ns | 4.00 ns |
 
 Every bit read right in both. The schematic row is from the whole run of 5867ef0 (signoff/readpath.toml), the drawn one
-from design runs of tools/readpath_drawn.toml.
+from design runs of tools/readpath_drawn.toml on 5867ef0 (extracted array).
 
 What is left: every change that shortened the path in the control block either drew other dies
 or took read power over its limit, which the macro's configuration meets by 0.22 uW with
