@@ -199,18 +199,19 @@ XSQ7 CQ7 0 0 VDD VDD CQN7 sky130_fd_sc_hd__inv_1
 * blocks' plain copies, and ngspice keeps the first definition
 XKIT_and2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__and2_1
 XKIT_and3_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__and3_1
-XKIT_buf_1 0 0 0 0 0 0 sky130_fd_sc_hd__buf_1
 XKIT_buf_2 0 0 0 0 0 0 sky130_fd_sc_hd__buf_2
 XKIT_buf_4 0 0 0 0 0 0 sky130_fd_sc_hd__buf_4
 XKIT_buf_8 0 0 0 0 0 0 sky130_fd_sc_hd__buf_8
 XKIT_clkbuf_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkbuf_1
-XKIT_clkdlybuf4s15_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s15_1
 XKIT_clkdlybuf4s25_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s25_1
 XKIT_clkdlybuf4s50_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkdlybuf4s50_1
+XKIT_clkinv_1 0 0 0 0 0 0 sky130_fd_sc_hd__clkinv_1
+XKIT_clkinv_2 0 0 0 0 0 0 sky130_fd_sc_hd__clkinv_2
 XKIT_dfrtp_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__dfrtp_1
 XKIT_dfxtp_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__dfxtp_1
 XKIT_dlclkp_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__dlclkp_1
 XKIT_inv_1 0 0 0 0 0 0 sky130_fd_sc_hd__inv_1
+XKIT_inv_2 0 0 0 0 0 0 sky130_fd_sc_hd__inv_2
 XKIT_nand2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__nand2_1
 XKIT_nand3_1 0 0 0 0 0 0 0 0 sky130_fd_sc_hd__nand3_1
 XKIT_nor2_1 0 0 0 0 0 0 0 sky130_fd_sc_hd__nor2_1
