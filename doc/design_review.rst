@@ -11,7 +11,7 @@ covers it. The status of cases 1 to 17 is that of the covering row in the whole 
 commit f9bcab5; the README's table of results gives each row's figure from a later run. Cases 18 to 36 come from the review of
 the first whole circuit and later runs. Their status is from the whole sign-off run of commit ea984f6
 (schematic) unless it names another run: the whole sign-off runs of commits eae7529,
-5d2a9ba, 0424346 and 5867ef0 (CI on a clean clone, schematic) or a design run.
+5d2a9ba, 0424346, 5867ef0 and 2db27c7 (CI on a clean clone, schematic) or a design run.
 
 .. list-table::
    :header-rows: 1
@@ -292,11 +292,12 @@ the first whole circuit and later runs. Their status is from the whole sign-off 
        as an analog source read through the input bridge, only the needed nodes saved,
        device bypass in the clocked benches, eight runs at once.
      - CI's printed wall time, and the table of bench times in the CI time document
-     - missed, 5714 s on 8 cores and about 690 minutes of runs in the whole run of 5867ef0
+     - missed, 7171 s on 8 cores and about 875 minutes of runs in the whole run of 2db27c7
        (pending)
    * - 36
      - Kit cells in our blocks simulated plain; reads timed from the core's CLK.
      - hides access time
-     - Read path with every kit cell extracted, timed from the CLK pin; CQ from QB.
+     - Read path with every kit cell extracted, timed from the CLK pin; latch enable from
+       two inverters, CQ from QB through an inverter.
      - read_path, access_time_kit_layout
-     - missed, 5.31 ns at ss_cold (5867ef0; pending)
+     - met, 4.68 ns at ss_cold (2db27c7)

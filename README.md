@@ -45,59 +45,58 @@ configuration (signoff/readpath.toml), which takes every kit cell from its layou
 configuration (signoff/array.toml) judges the drawn array: DRC, LVS, extraction and the
 array leakage of the extracted netlist. The macro's rows are still judged on the schematic
 array (array_extracted in signoff/pending). The figures come from the whole sign-off run of
-commit 5867ef0 (CI on a clean clone, `make signoff` with eight runs at once, 5714 s on 8 cores),
-whose verdicts were SIGNOFF PASS for signoff/eismark.toml and for signoff/array.toml, and
-SIGNOFF OPEN for signoff/readpath.toml, whose clock to read data at ss_cold is on the list
-of open items.
+commit 2db27c7 (CI on a clean clone, `make signoff` with eight runs at once, 7171 s on 8 cores),
+whose verdicts were SIGNOFF PASS for signoff/eismark.toml, signoff/array.toml and
+signoff/readpath.toml.
 
 | Row | Limit | Value | Corners |
 |---|---|---|---|
-| Whole macro: response bits unlike the cells, plus write and read errors | 0 | 0 in all ten runs, no unresolved cell when CEN first rose (5867ef0) | all five, two mismatch samples each |
-| Ones in the power-up response (macro) | 40 to 60% | 47.3 and 47.3% at tt, 45.3 to 48.0% at the other corners (5867ef0) | tt, two samples |
-| Checkerboard and inverse, bit errors | 0 | 0 at every corner (5867ef0) | all five |
-| Clock to read data, from the core's CLK | at most 5 ns | 1.92 (ff_hot) to 4.14 ns (ss_cold), the kit cells inside our blocks from their plain netlists (5867ef0) | all five |
-| Clock to read data from the CLK pin (own) | at most 5 ns | 2.00 (ff_hot) to 4.32 ns (ss_cold), the kit cells inside our blocks from their plain netlists (5867ef0) | all five |
-| Clock to read data from the CLK pin, every kit cell from its layout (own; read path bench) | at most 5 ns | 5.31 ns at ss_cold missed, 2.33 (ff_hot) to 3.89 ns at the other corners met, every bit read right (5867ef0, signoff/readpath.toml, nominal devices; signoff/pending); on the drawn array 5.44 ns at ss_cold and 2.40 to 4.00 ns at the other corners (design runs on 5867ef0, extracted array) | all five |
-| Read access, stretch | at most 2.5 ns | 1.92 ns at ff_hot met, 2.53 (tt), 3.13 (fs_cold), 3.17 (sf_hot) and 4.14 ns (ss_cold) missed, from the core's CLK (5867ef0) | all five |
-| Bitline split when SAE fires (own) | at least 150 mV | 172 mV at ff_hot, 287 to 361 mV at the other corners (5867ef0) | all five |
-| Unselected wordline during accesses (own) | at most 0.1 V | 34 to 56 mV (5867ef0) | all five |
-| Both write selects up at once (own) | at most 0.1 V | 7.0 to 14.8 mV (5867ef0) | all five |
-| Clock parked high after a read: wordline (own) | at most 0.1 V | below 0.02 mV (5867ef0) | all five |
-| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 to 0.78% (5867ef0) | all five, two samples each |
-| Repeat of one ramp, flips (own) | exactly 0 | 0 in every run (5867ef0) | all five, two samples each |
-| Cells following their pull-up threshold sign (own) | at least 90% | 98.0 to 99.6% (5867ef0) | all five, two samples each |
-| Node split when the header starts (own) | at most 5 mV | 3.75 and 4.67 mV at ff_hot, 2.0 to 4.2 mV elsewhere (5867ef0) | all five, two samples each |
-| Cell node level when the header starts (own) | at most 20 mV | 3.9 to 17.3 mV, the highest at fs_cold (5867ef0) | all five, two samples each |
-| Ones in a power-up (ramps bench) | 40 to 60% | 47.7 to 53.1% (5867ef0) | all five, two samples each |
-| Read static noise margin | at least 150 mV | 348 to 457 mV (5867ef0) | all five |
-| Header loop phase margin | at least 45 degrees | 97.7 to 101.3 degrees (5867ef0) | all five |
-| Header: wordlines low before the header starts (own) | at least 2 us | 2.94 us at ff_hot, up to 5.68 us (5867ef0) | all five |
-| Header: detector level on a 1 ms rise (own) | 1.1 to 1.5 V | 1.128 to 1.446 V; on a 10 us rise 1.154 to 1.484 V (5867ef0) | all five |
-| Header: detector hysteresis on a 1 ms rise and fall (own) | at least 50 mV | 95 to 131 mV; on 10 us 141 to 189 mV (5867ef0) | all five |
-| Header: start delay after the flush timer (own) | at least 4.5 us | 5.38 us at ff_hot, up to 9.53 us (5867ef0) | all five |
-| Header: 10 us ramp start margin (own) | at least 0 | 2.65 us at ff_hot, up to 9.23 us (5867ef0) | all five |
-| Header: VDDA 10 to 90% rise (own) | 0.5 to 3 us | 1.03 to 1.77 us (5867ef0) | all five |
-| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.025% at worst (5867ef0) | all five |
-| Header: lowest VDDA (own) | at least -50 mV | -0.24 mV (5867ef0) | all five |
-| Header: flush timer to RDY (own) | at most 15 us | 7.10 to 11.91 us (ss_cold) (5867ef0) | all five |
-| Header: bias (own) | at most 5 uA | 1.82 to 3.21 uA (ff_hot) (5867ef0) | all five |
-| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.89 (ff_hot) to 10.36 us; after the clamp 520 to 947 ns (5867ef0) | all five |
-| Header: RDY falls after the dip (own) | it falls | it fell at every corner (5867ef0) | all five |
-| Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0% (5867ef0) | tt, two samples |
-| Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 0 cells (5867ef0) | tt, two samples |
-| Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | 0.05 and 0.06 mV, and 6.1 and 5.6 mV (5867ef0) | tt, two samples |
-| Column slice reads and writes (own) | 4 of 4 | 4 of 4 (5867ef0) | all five |
-| Sense amplifier, 150 mV split (own) | every sample | every sample (5867ef0) | tt, ss_cold, fs_cold, eight samples each |
-| Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time (5867ef0) | tt, ss_cold |
-| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 (5867ef0) | RTL |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (5867ef0) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
-| Array leakage | at most 1 uA | 0.0160 and 0.0162 uA on the header device (5867ef0); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 5867ef0, extracted) | ff_hot, two samples |
-| Power-up flips between -5 and 85 C, stretch | at most 8% | 0 and 0% (5867ef0) | tt, two samples |
-| Read power at 50 MHz | at most 200 uW | 199.20 and 199.78 uW, with the tester's pin buffers apart and the kit cells inside our blocks from their plain netlists (5867ef0); 229.09 and 230.65 uW with every kit cell from its layout (design run of tools/readpower_kit.sp on 5867ef0, schematic; unmet, signoff/pending) | tt, two samples |
-| Bitline swing when SAE fires (own) | at most 0.5 V | 0.33 and 0.37 V (5867ef0) | tt, two samples |
-| Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.49 and 0.61 points: transistors 44.5 and 47.3%, model 45.0 and 46.7% (5867ef0; model and schematic) | tt, two samples |
-| Cells whose fresh value is the model's likelier value (own) | at least 90% | 98.8 and 100% (5867ef0; model and schematic) | tt, two samples |
-| Aging shift applied, mean and pull-ups shifted (own) | 19.9 to 20.1 mV, exactly 256 | 20.0 mV, 256 (5867ef0) | tt, two samples |
+| Whole macro: response bits unlike the cells, plus write and read errors | 0 | 0 in all ten runs, no unresolved cell when CEN first rose (2db27c7) | all five, two mismatch samples each |
+| Ones in the power-up response (macro) | 40 to 60% | 50.4 and 50.0% at tt, 50.0 to 51.2% at the other corners (2db27c7) | tt, two samples |
+| Checkerboard and inverse, bit errors | 0 | 0 at every corner (2db27c7) | all five |
+| Clock to read data, from the core's CLK | at most 5 ns | 1.74 (ff_hot) to 3.73 ns (ss_cold), the kit cells inside our blocks from their plain netlists (2db27c7) | all five |
+| Clock to read data from the CLK pin (own) | at most 5 ns | 1.83 (ff_hot) to 3.92 ns (ss_cold), the kit cells inside our blocks from their plain netlists (2db27c7) | all five |
+| Clock to read data from the CLK pin, every kit cell from its layout (own; read path bench) | at most 5 ns | 2.12 (ff_hot), 2.81 (tt), 3.53 (sf_hot), 3.55 (fs_cold) and 4.68 ns (ss_cold), every bit read right (2db27c7, signoff/readpath.toml, nominal devices); on the drawn array 2.18 (ff_hot) to 4.80 ns (ss_cold) (design runs on 2db27c7, extracted array) | all five |
+| Read access, stretch | at most 2.5 ns | 1.74 ns at ff_hot met, 2.30 (tt), 2.86 (fs_cold), 2.88 (sf_hot) and 3.73 ns (ss_cold) missed, from the core's CLK (2db27c7) | all five |
+| Bitline split when SAE fires (own) | at least 150 mV | 173 mV at ff_hot, 296 to 363 mV at the other corners (2db27c7) | all five |
+| Unselected wordline during accesses (own) | at most 0.1 V | 34 to 56 mV (2db27c7) | all five |
+| Both write selects up at once (own) | at most 0.1 V | 7.0 to 14.8 mV (2db27c7) | all five |
+| Clock parked high after a read: wordline (own) | at most 0.1 V | below 0.01 mV (2db27c7) | all five |
+| Cells flipping between 100 ns and 2 us ramps | at most 3% | 0 to 0.39% (2db27c7) | all five, two samples each |
+| Repeat of one ramp, flips (own) | exactly 0 | 0 in every run (2db27c7) | all five, two samples each |
+| Cells following their pull-up threshold sign (own) | at least 90% | 97.7 to 100% (2db27c7) | all five, two samples each |
+| Node split when the header starts (own) | at most 5 mV | 4.10 and 4.61 mV at ff_hot, 2.2 to 4.2 mV elsewhere (2db27c7) | all five, two samples each |
+| Cell node level when the header starts (own) | at most 20 mV | 3.7 to 17.3 mV, the highest at fs_cold (2db27c7) | all five, two samples each |
+| Ones in a power-up (ramps bench) | 40 to 60% | 45.7 to 47.3% (2db27c7) | all five, two samples each |
+| Read static noise margin | at least 150 mV | 348 to 457 mV (2db27c7) | all five |
+| Header loop phase margin | at least 45 degrees | 97.7 to 101.3 degrees (2db27c7) | all five |
+| Header: wordlines low before the header starts (own) | at least 2 us | 2.94 us at ff_hot, up to 5.68 us (2db27c7) | all five |
+| Header: detector level on a 1 ms rise (own) | 1.1 to 1.5 V | 1.128 to 1.446 V; on a 10 us rise 1.154 to 1.484 V (2db27c7) | all five |
+| Header: detector hysteresis on a 1 ms rise and fall (own) | at least 50 mV | 95 to 131 mV; on 10 us 141 to 189 mV (2db27c7) | all five |
+| Header: start delay after the flush timer (own) | at least 4.5 us | 5.38 us at ff_hot, up to 9.53 us (2db27c7) | all five |
+| Header: 10 us ramp start margin (own) | at least 0 | 2.65 us at ff_hot, up to 9.23 us (2db27c7) | all five |
+| Header: VDDA 10 to 90% rise (own) | 0.5 to 3 us | 1.03 to 1.77 us (2db27c7) | all five |
+| Header: VDDA slope, 2 us against 100 ns ramp (own) | at most 2% | 0.025% at worst (2db27c7) | all five |
+| Header: lowest VDDA (own) | at least -50 mV | -0.24 mV (2db27c7) | all five |
+| Header: flush timer to RDY (own) | at most 15 us | 7.10 to 11.91 us (ss_cold) (2db27c7) | all five |
+| Header: bias (own) | at most 5 uA | 1.82 to 3.21 uA (ff_hot) (2db27c7) | all five |
+| Header: PORB low after an 8 ns dip (own) | at least 300 ns | 5.89 (ff_hot) to 10.36 us; after the clamp 520 to 947 ns (2db27c7) | all five |
+| Header: RDY falls after the dip (own) | it falls | it fell at every corner (2db27c7) | all five |
+| Remanence: cells unlike the first power-up after ones and 1 us off (own) | at most 3% | 0 and 0% (2db27c7) | tt, two samples |
+| Parked clock: cells unlike a quiet power-up (own) | exactly 0 | 0 and 0 cells (2db27c7) | tt, two samples |
+| Parked clock: WLEN and WEN after PORB rises (own) | at most 0.1 V | 0.05 and 0.05 mV, and 5.8 and 6.3 mV (2db27c7) | tt, two samples |
+| Column slice reads and writes (own) | 4 of 4 | 4 of 4 (2db27c7) | all five |
+| Sense amplifier, 150 mV split (own) | every sample | every sample (2db27c7) | tt, ss_cold, fs_cold, eight samples each |
+| Sequencer in d_cosim on a kit-cell stand-in (own) | 0 errors, READY on time | 0, on time (2db27c7) | tt, ss_cold |
+| Sequencer bench failures and unknowns after reset | 0 | 0 and 0 (2db27c7) | RTL |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | 0, 3.07 ns, 0.11 ns (2db27c7) | slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate |
+| Array leakage | at most 1 uA | 0.0161 and 0.0160 uA on the header device (2db27c7); the extracted array alone 0.0028 to 0.0151 uA (array configuration, 2db27c7, extracted) | ff_hot, two samples |
+| Power-up flips between -5 and 85 C, stretch | at most 8% | 0.39 and 0.39% (2db27c7) | tt, two samples |
+| Read power at 50 MHz | at most 200 uW | 198.97 and 199.45 uW, with the tester's pin buffers apart and the kit cells inside our blocks from their plain netlists (2db27c7); 228.01 and 228.08 uW with every kit cell from its layout (design run of tools/readpower_kit.sp on 2db27c7, schematic; unmet, signoff/pending) | tt, two samples |
+| Bitline swing when SAE fires (own) | at most 0.5 V | 0.32 and 0.35 V (2db27c7) | tt, two samples |
+| Model's flip fraction against transistors, 20 mV on each conducting pull-up | within 4 points | 0.59 and 0.12 points: transistors 43.8 and 52.0%, model 44.3 and 51.8% (2db27c7; model and schematic) | tt, two samples |
+| Cells whose fresh value is the model's likelier value (own) | at least 90% | 100 and 99.6% (2db27c7; model and schematic) | tt, two samples |
+| Aging shift applied, mean and pull-ups shifted (own) | 19.9 to 20.1 mV, exactly 256 | 20.0 mV, 256 (2db27c7) | tt, two samples |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are
 listed with their reasons in signoff/pending, which CI prints. The design failures met on
@@ -146,7 +145,6 @@ make sweep         # one fixed-seed die on board ramps of 100 ns to 10 us at tt,
 ```
 
 `make signoff` runs `signoff run` on every configuration in signoff/. The whole CI run of
-commit 5867ef0 took 5714 s (95 minutes) on 8 cores with eight runs at once; its verdicts were
-SIGNOFF PASS for signoff/eismark.toml and for signoff/array.toml, and SIGNOFF OPEN for
-signoff/readpath.toml. CI (.ci/run)
+commit 2db27c7 took 7171 s (120 minutes) on 8 cores with eight runs at once; its verdicts were
+SIGNOFF PASS for signoff/eismark.toml, signoff/array.toml and signoff/readpath.toml. CI (.ci/run)
 runs `make check` and then `make signoff`, and prints signoff/pending.

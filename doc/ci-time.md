@@ -44,31 +44,31 @@ Each figure is the CPU time of one run (`signoff sim`, user time from `/usr/bin/
 
 The estimate comes to about 610 CPU-minutes with the aging bench, well over the 200 that two cores allow in two hours. The access cycles are what is left: readwrite and the macro spend about 10 to 15 s of CPU on each access cycle, and the 64 writes and 64 reads of the checkerboard and its inverse alone take half an hour at every corner. The whole CI's wall time and core count are printed by `.ci/run`, and ci_time stays on the list of open items with the measured figure until the whole run is within budget.
 
-## Whole runs of commits eae7529, 5d2a9ba, 0424346 and 5867ef0
+## Whole runs of commits eae7529, 5d2a9ba, 0424346, 5867ef0 and 2db27c7
 
-CI on a clean clone of commit eae7529 (`bash .ci/run` with an empty HOME, 8 cores, seven runs at once) took 6938 s of wall time, and on a clean clone of commit 5d2a9ba (eight runs at once, device bypass in the clocked benches, the slower wordline fall after the flush) 5475 s, of which signoff's spec group took 5394 s. On a clean clone of commit 0424346, which added the aging bench and the second circuit fault, it took 4904 s, of which the spec group took 4736 s. On a clean clone of commit 5867ef0, whose macro benches take the kit cells that a deck places from their layout and which adds the read path configuration, it took 5714 s, of which the macro's spec group took 5274 s and the read path's 217 s. The time of each run below is from its run folder, from the deck's start to its last file, and each run had one core to itself while the others ran, so the sum stands for the CPU time of the runs (the flow and logic commands are not in it). Every core bench ran on the schematic array.
+CI on a clean clone of commit eae7529 (`bash .ci/run` with an empty HOME, 8 cores, seven runs at once) took 6938 s of wall time, and on a clean clone of commit 5d2a9ba (eight runs at once, device bypass in the clocked benches, the slower wordline fall after the flush) 5475 s, of which signoff's spec group took 5394 s. On a clean clone of commit 0424346, which added the aging bench and the second circuit fault, it took 4904 s, of which the spec group took 4736 s. On a clean clone of commit 5867ef0, whose macro benches take the kit cells that a deck places from their layout and which adds the read path configuration, it took 5714 s, of which the macro's spec group took 5274 s and the read path's 217 s. On a clean clone of commit 2db27c7, whose output latch enable is two inverters, it took 7171 s, of which the macro's spec group took 6762 s and the read path's 254 s. The time of each run below is from its run folder, from the deck's start to its last file, and each run had one core to itself while the others ran, so the sum stands for the CPU time of the runs (the flow and logic commands are not in it). Every core bench ran on the schematic array.
 
-| Bench | Runs | Minutes a run, eae7529 | Minutes a run, 5d2a9ba | Minutes, all runs, 5d2a9ba | Minutes a run, 0424346 | Minutes, all runs, 0424346 | Minutes a run, 5867ef0 | Minutes, all runs, 5867ef0 |
-|---|---|---|---|---|---|---|---|---|
-| macro | 10 | 28.6 | 22.4 | 224.3 | 19.7 | 197.3 | 22.0 | 220.0 |
-| readwrite | 5 | 31.7 | 30.6 | 153.1 | 18.3 | 91.6 | 25.2 | 125.9 |
-| ramps | 10 | 15.2 | 12.9 | 128.6 | 12.1 | 121.4 | 11.7 | 116.9 |
-| remanence | 2 | 21.9 | 20.7 | 41.5 | 19.4 | 38.8 | 23.4 | 46.8 |
-| header | 5 | 6.4 | 6.9 | 34.6 | 6.7 | 33.3 | 8.3 | 41.4 |
-| readpower | 2 | 9.8 | 9.9 | 19.7 | 8.1 | 16.1 | 7.2 | 14.4 |
-| parked | 2 | 8.5 | 8.4 | 16.8 | 7.4 | 14.9 | 9.8 | 19.5 |
-| header_dip | 5 | 3.2 | 3.3 | 16.7 | 3.1 | 15.7 | 4.3 | 21.4 |
-| tempflips | 2 | 8.5 | 8.0 | 16.0 | 8.7 | 17.5 | 8.5 | 17.0 |
-| parkedread | 5 | 4.9 | 2.8 | 14.2 | 1.7 | 8.3 | 1.4 | 6.9 |
-| headerloop | 5 | 2.5 | 2.5 | 12.4 | 2.5 | 12.7 | 2.1 | 10.7 |
-| column | 5 | 0.7 | 0.6 | 3.0 | 0.6 | 3.0 | 0.8 | 3.8 |
-| seq_cosim | 2 | 2.0 | 1.3 | 2.6 | 1.1 | 2.2 | 1.5 | 3.0 |
-| column_offset | 24 | 0.1 | 0.1 | 1.5 | 0.1 | 1.6 | 0.1 | 1.7 |
-| leakage | 2 | 1.6 | 0.7 | 1.5 | 0.8 | 1.7 | 1.1 | 2.1 |
-| snm | 5 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 |
-| aging | 2 | | | | 13.2 | 26.4 | 12.0 | 24.0 |
-| read_path (signoff/readpath.toml) | 5 | | | | | | 2.5 | 12.6 |
+| Bench | Runs | Minutes a run, eae7529 | Minutes a run, 5d2a9ba | Minutes, all runs, 5d2a9ba | Minutes a run, 0424346 | Minutes, all runs, 0424346 | Minutes a run, 5867ef0 | Minutes, all runs, 5867ef0 | Minutes a run, 2db27c7 | Minutes, all runs, 2db27c7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| macro | 10 | 28.6 | 22.4 | 224.3 | 19.7 | 197.3 | 22.0 | 220.0 | 24.0 | 239.7 |
+| readwrite | 5 | 31.7 | 30.6 | 153.1 | 18.3 | 91.6 | 25.2 | 125.9 | 34.7 | 173.6 |
+| ramps | 10 | 15.2 | 12.9 | 128.6 | 12.1 | 121.4 | 11.7 | 116.9 | 16.9 | 169.1 |
+| remanence | 2 | 21.9 | 20.7 | 41.5 | 19.4 | 38.8 | 23.4 | 46.8 | 28.3 | 56.6 |
+| header | 5 | 6.4 | 6.9 | 34.6 | 6.7 | 33.3 | 8.3 | 41.4 | 8.4 | 42.1 |
+| readpower | 2 | 9.8 | 9.9 | 19.7 | 8.1 | 16.1 | 7.2 | 14.4 | 13.6 | 27.1 |
+| parked | 2 | 8.5 | 8.4 | 16.8 | 7.4 | 14.9 | 9.8 | 19.5 | 11.7 | 23.4 |
+| header_dip | 5 | 3.2 | 3.3 | 16.7 | 3.1 | 15.7 | 4.3 | 21.4 | 3.9 | 19.5 |
+| tempflips | 2 | 8.5 | 8.0 | 16.0 | 8.7 | 17.5 | 8.5 | 17.0 | 11.9 | 23.9 |
+| parkedread | 5 | 4.9 | 2.8 | 14.2 | 1.7 | 8.3 | 1.4 | 6.9 | 3.0 | 14.8 |
+| headerloop | 5 | 2.5 | 2.5 | 12.4 | 2.5 | 12.7 | 2.1 | 10.7 | 3.3 | 16.4 |
+| column | 5 | 0.7 | 0.6 | 3.0 | 0.6 | 3.0 | 0.8 | 3.8 | 1.1 | 5.7 |
+| seq_cosim | 2 | 2.0 | 1.3 | 2.6 | 1.1 | 2.2 | 1.5 | 3.0 | 2.4 | 4.8 |
+| column_offset | 24 | 0.1 | 0.1 | 1.5 | 0.1 | 1.6 | 0.1 | 1.7 | 0.1 | 2.8 |
+| leakage | 2 | 1.6 | 0.7 | 1.5 | 0.8 | 1.7 | 1.1 | 2.1 | 2.0 | 4.1 |
+| snm | 5 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 | below 0.1 |
+| aging | 2 | | | | 13.2 | 26.4 | 12.0 | 24.0 | 16.9 | 33.9 |
+| read_path (signoff/readpath.toml) | 5 | | | | | | 2.5 | 12.6 | 3.5 | 17.4 |
 
-Together about 790 minutes for eae7529, 687 for 5d2a9ba, 604 for 0424346 and 690 for 5867ef0, still three times the 200 that two cores allow in two hours. Of the 86 minutes more in 5867ef0, readwrite took 34 (25.2 minutes a run against 18.3), the macro 23, remanence 8, header 8 and the read path's configuration 13. The macro, readwrite and ramps benches hold three quarters of it. Bypass took a fifth off the macro in the whole run of 5d2a9ba, as in the design runs, but readwrite's runs took about as long as before, against 21 instead of 27 minutes at ff_hot in a design run. In the whole run of 0424346 the same readwrite deck took 18.3 minutes a run. Run times on this machine vary between runs of one deck (a 300 ns cut of the readwrite deck took 145 and 234 s of CPU in two runs with bypass), and the spread between the two whole runs is not understood yet. The two remanence runs, the longest of the small benches, started only after the ramps runs and ran by themselves for the last several minutes, so ordering the benches longest first would shorten the wall time further.
+Together about 790 minutes for eae7529, 687 for 5d2a9ba, 604 for 0424346, 690 for 5867ef0 and 875 for 2db27c7, three to four and a half times the 200 that two cores allow in two hours. In the run of 2db27c7 nearly every bench took longer than in that of 5867ef0, the ramps bench too (16.9 minutes a run against 11.7), whose pins stay low and which makes no access, so most of the rise is not the read path's; what made the runs slower was not measured.
 
 The extracted array costs more. Design runs with the array's layout key, so that the core benches simulate its extraction (6150 wiring capacitors), took 41.7 minutes a readwrite run at ss_cold and ff_hot against 31.7, 31.3 a macro run at tt against 28.6, 16.3 a ramps run at tt against 15.2 and 7.7 a headerloop run at tt against 2.5, with seven simulations on the machine: about 114 minutes more over a whole sign-off from these four benches alone. Later design runs on the extracted array, with bypass in the clocked benches, took 14.3 minutes a header run at tt against 6.9, 10.9 a tempflips run against 8.0 and 10.4 a readpower run at tt against 9.9.

@@ -32,9 +32,9 @@ taken on the schematic array.
 | Parameter | Value | Source |
 |---|---|---|
 | Clock frequency | up to 50 MHz | sequencer flow, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate, setup slack 3.07 ns and hold slack 0.11 ns on the routed sequencer with its extracted parasitics (whole run of 5d2a9ba) |
-| Clock to read data, from the core's CLK | 1.92 (ff_hot) to 4.14 ns (ss_cold) | readwrite bench, all five corners, the kit cells inside our blocks plain (whole run of 5867ef0, schematic) |
-| Clock to read data, from the CLK pin | 2.00 (ff_hot) to 4.32 ns (ss_cold) | the same runs, through the sequencer's clock gate |
-| Clock to read data, from the CLK pin, every kit cell from its layout | 2.33 (ff_hot) to 5.31 ns (ss_cold); on the drawn array 2.40 (ff_hot) to 5.44 ns (ss_cold) | read path bench, all five corners, nominal devices (whole run of 5867ef0, schematic; design runs of tools/readpath_drawn.toml on 5867ef0, extracted array). The 5 ns limit is missed at ss_cold (signoff/pending) |
+| Clock to read data, from the core's CLK | 1.74 (ff_hot) to 3.73 ns (ss_cold) | readwrite bench, all five corners, the kit cells inside our blocks plain (whole run of 2db27c7, schematic) |
+| Clock to read data, from the CLK pin | 1.83 (ff_hot) to 3.92 ns (ss_cold) | the same runs, through the sequencer's clock gate |
+| Clock to read data, from the CLK pin, every kit cell from its layout | 2.12 (ff_hot) to 4.68 ns (ss_cold); on the drawn array 2.18 (ff_hot) to 4.80 ns (ss_cold) | read path bench, all five corners, nominal devices (whole run of 2db27c7, schematic; design runs of tools/readpath_drawn.toml on 2db27c7, extracted array) |
 | End of the flush timer to RDY | 7.1 to 11.9 us | header bench, all five corners (whole run of 5d2a9ba, schematic) |
 | RDY to READY | 260 clock cycles | sequencer RTL simulation, counted by its logic bench (whole run of 5d2a9ba) |
 | Inputs | change half a period before the rising CLK that samples them | as driven by the testbenches; no setup or hold time of the core pins was characterised |
@@ -65,22 +65,22 @@ high. Precharge returns while CLK is low.
 
 ## Figures
 
-Each figure below names its run: the whole sign-off run of commit 5d2a9ba or 5867ef0 (CI on a
+Each figure below names its run: the whole sign-off run of commit 5d2a9ba or 2db27c7 (CI on a
 clean clone), or a design run. All are from the schematic. The README's table of results lists every row, with its
 corners.
 
 | Figure | Value | Conditions |
 |---|---|---|
-| Ones in the power-up response | 46.9 and 47.3% | macro, tt, two mismatch samples (5d2a9ba) |
-| Cells changing value between 100 ns and 2 us board ramps | 0 to 0.78% | all five corners, two samples each (5d2a9ba) |
-| Cells changing value between -5 and 85 C | 0 and 0% | tt, two samples (5d2a9ba) |
-| Clock to read data from the CLK pin | 2.00 to 4.32 ns | ff_hot to ss_cold, the kit cells inside our blocks plain (5867ef0) |
-| The same, every kit cell from its layout | 2.33 to 5.31 ns, over the 5 ns limit at ss_cold | ff_hot to ss_cold, read path bench (5867ef0) |
-| Read static noise margin | 348 mV at worst | all five corners (5d2a9ba) |
-| Read power at 50 MHz | 199.2 and 199.8 uW | tt, two samples, the kit cells inside our blocks plain (5867ef0) |
-| The same, every kit cell from its layout | 229.1 and 230.7 uW, over the 200 uW limit | tt, two samples (design run of tools/readpower_kit.sp on 5867ef0, schematic) |
-| Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (5d2a9ba) |
-| End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (5d2a9ba) |
+| Ones in the power-up response | 50.4 and 50.0% | macro, tt, two mismatch samples (2db27c7) |
+| Cells changing value between 100 ns and 2 us board ramps | 0 to 0.39% | all five corners, two samples each (2db27c7) |
+| Cells changing value between -5 and 85 C | 0.39 and 0.39% | tt, two samples (2db27c7) |
+| Clock to read data from the CLK pin | 1.83 to 3.92 ns | ff_hot to ss_cold, the kit cells inside our blocks plain (2db27c7) |
+| The same, every kit cell from its layout | 2.12 to 4.68 ns | ff_hot to ss_cold, read path bench, nominal devices (2db27c7) |
+| Read static noise margin | 348 mV at worst | all five corners (2db27c7) |
+| Read power at 50 MHz | 199.0 and 199.4 uW | tt, two samples, the kit cells inside our blocks plain (2db27c7) |
+| The same, every kit cell from its layout | 228.0 and 228.1 uW, over the 200 uW limit | tt, two samples (design run of tools/readpower_kit.sp on 2db27c7, schematic) |
+| Array leakage | 0.016 uA | ff_hot, 1.98 V, 85 C, two samples (2db27c7) |
+| End of the flush timer to RDY | 7.1 to 11.9 us | all five corners (2db27c7) |
 | Readout, RDY to READY | 260 clock cycles | any corner (sequencer RTL, counted by its logic bench in the whole run of 5d2a9ba) |
 
 ## Board ramps
@@ -128,8 +128,9 @@ hands the same run's thresholds to the model.
 No cell of this design qualifies as aging-sensitive. Heat moves a cell's offset by a few
 tenths of a millivolt here (the pull-down sensitivity goes from 0.04 to 0.06 pull-up volts per
 volt), far less than the 2.8 mV noise figure, so a cell that is stable at both temperatures
-never changes sides, and the transistors agree (temperature flips 0 and 0% between -5 and
-85 C in the whole run of 5d2a9ba). A tester therefore reads the whole response: 34 bits are
+never changes sides. The transistors changed one cell of 256 in each of two samples between
+-5 and 85 C (0.39 and 0.39%) in the whole run of 2db27c7, and none in that of 5d2a9ba; whether
+those two cells lie within the noise figure of their balance point was not checked. A tester therefore reads the whole response: 34 bits are
 enough for an EER below 1e-3 on the die above, and the 256 bits of the macro leave a wide
 margin.
 
