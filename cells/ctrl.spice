@@ -91,12 +91,12 @@ XDNC1 CUT DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XDNC2 CUT RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output latch enable
-* Two inverters after SAE, so the latches open about 0.25 ns after SAE at ss_cold, once the
+* Two inverters after SAE, so the latches open about 0.24 ns after SAE at ss_cold, once the
 * sense amplifiers have resolved (SO and SOB part 0.1 ns after SAE). With a small split both
 * SO and SOB rise for a moment as the latch pulls down; an enable that came with SAE let both
 * through and left CQ at its old value at ss_cold.
 XDSL1 SAE VSS VSS VDD VDD SAELB sky130_fd_sc_hd__clkinv_1  ; one clkinv_2 input, a light load on SAE
-XDSL2 SAELB VSS VSS VDD VDD SAEL sky130_fd_sc_hd__clkinv_2  ; drives the sixteen latch gates and their wire
+XDSL2 SAELB VSS VSS VDD VDD SAEL sky130_fd_sc_hd__clkinv_2  ; drives the sixteen latch gate inputs beside it
 
 * wordline enable, cut once the replica has tripped
 XWLE ACCB CUT VSS VSS VDD VDD WLEN sky130_fd_sc_hd__nor2_4  ; drives the four enable inputs of the row decoder
@@ -121,7 +121,8 @@ XBW1 WSEL1X VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__buf_4
 * Set by SO and cleared by SOB while SAEL, a delayed SAE, is high. The sense amplifier
 * follows the data lines while SAE is low, so the gates keep a write or a precharge from
 * reaching CQ. CQ is taken from QB through one inverter: a read that sets the latch waits
-* for QB alone and one that clears it for QL and QB, a stage less than QL through a buffer.
+* for QB and the inverter, two stages fewer than QL through a buffer, and one that
+* clears it for QL, QB and the inverter, as many stages as before.
 XGS0 SO0 SAEL VSS VSS VDD VDD SOG0 sky130_fd_sc_hd__and2_1
 XGR0 SOB0 SAEL VSS VSS VDD VDD SOBG0 sky130_fd_sc_hd__and2_1
 XGS1 SO1 SAEL VSS VSS VDD VDD SOG1 sky130_fd_sc_hd__and2_1
@@ -154,7 +155,7 @@ XLA6 SOBG6 QB6 VSS VSS VDD VDD QL6 sky130_fd_sc_hd__nor2_1
 XLB6 SOG6 QL6 VSS VSS VDD VDD QB6 sky130_fd_sc_hd__nor2_1
 XLA7 SOBG7 QB7 VSS VSS VDD VDD QL7 sky130_fd_sc_hd__nor2_1
 XLB7 SOG7 QL7 VSS VSS VDD VDD QB7 sky130_fd_sc_hd__nor2_1
-XQ0 QB0 VSS VSS VDD VDD CQ0 sky130_fd_sc_hd__inv_2  ; the sequencer's input gate and about 10 fF of wire
+XQ0 QB0 VSS VSS VDD VDD CQ0 sky130_fd_sc_hd__inv_2  ; two fingers for the sequencer's input gate and about 10 fF of wire
 XQ1 QB1 VSS VSS VDD VDD CQ1 sky130_fd_sc_hd__inv_2
 XQ2 QB2 VSS VSS VDD VDD CQ2 sky130_fd_sc_hd__inv_2
 XQ3 QB3 VSS VSS VDD VDD CQ3 sky130_fd_sc_hd__inv_2

@@ -31,8 +31,9 @@ waited for two stages after the latch (QL through a buf_1): 5.31 ns against the 
 ## What is in place
 
 - The output latch enable SAEL comes from SAE through a clkinv_1 and a clkinv_2, and CQ from
-  QB through an inv_2. A read that sets the latch waits for QB alone, one that clears it for
-  QL and QB. The last read of the bench (word 30, CQ falls) at ss_cold, commit 2db27c7:
+  QB through an inv_2. A read that sets the latch waits for QB and the inverter, two stages
+  fewer than before; one that clears it waits for QL, QB and the inverter, as many stages as
+  QL through the buf_1 took, so the slowest read is now one that clears CQ. The last read of the bench (word 30, CQ falls) at ss_cold, commit 2db27c7:
 
 | CCLK | CK | ACK | ACKD | ACC | ACCB | WLEN | Wordline | SAE | SOB0 | SAEL | QL | QB | CQ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -120,6 +121,7 @@ tester's pin buffers, and where in the core the difference is drawn was not meas
 
 ## Cost
 
-A read path run took 3 to 5 minutes of CPU, a readpower run with every kit cell from its layout
-about 10.5 minutes, and signoff's extraction of the kit cells about four minutes before the
-first run.
+In the design runs a read path run took 3 to 5 minutes of CPU, a readpower run with every kit
+cell from its layout about 10.5 minutes, and signoff's extraction of the kit cells about four
+minutes before the first run. In the whole CI runs a read path run took 2.5 minutes (5867ef0)
+and 3.5 minutes (2db27c7).
