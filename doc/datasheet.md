@@ -130,9 +130,9 @@ tenths of a millivolt here (the pull-down sensitivity goes from 0.04 to 0.06 pul
 volt), far less than the 2.8 mV noise figure, so a cell that is stable at both temperatures
 never changes sides. The transistors changed one cell of 256 in each of two samples between
 -5 and 85 C (0.39 and 0.39%) in the whole run of 2db27c7, and none in that of 5d2a9ba; whether
-those two cells lie within the noise figure of their balance point was not checked. A tester therefore reads the whole response: 34 bits are
-enough for an EER below 1e-3 on the die above, and the 256 bits of the macro leave a wide
-margin.
+those two cells lie within the noise figure of their balance point was not checked. A tester
+reads the whole response: 34 bits are enough for an EER below 1e-3 on the die above, and the
+256 bits of the macro leave a wide margin.
 
 ![Power-up against offset, tt](img/aging.png)
 

@@ -1,7 +1,7 @@
 # Replica detector polarity and output latches open on writes
 
 The first whole-core read at tt (a short debug deck of four writes and four reads, run with
-`signoff sim` on the schematic) showed
+`signoff sim` on the schematic, a design run before commit e25d7ae, which added this note) showed
 two faults in ctrl.
 
 The replica bitline detector was a skewed inverter followed by a second inverter, so

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The whole sign-off run of commit 59f6d84 (CI on a clean clone, stopped before its end) gave
+The whole sign-off run of commit 59f6d84 (CI on a clean clone, stopped before its end, schematic) gave
 one response error in the macro bench at tt, sample 1: bit 155, cell (9, 7), came out 0 on
 RESP, while the cell's state sampled when the sequencer first raised CEN said 1. At that
 sample time three cells of that run, (2, 7), (7, 4) and (9, 7), still had both nodes near

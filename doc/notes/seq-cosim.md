@@ -11,4 +11,4 @@ The shim takes the module's ports in the order of its header, inputs on the firs
 
 The bridges are set as follows. Every adc_bridge input switches at vdd/2 (`in_low = in_high = {vdd/2}`) with 10 ps delays, so a slow edge never shows the RTL an unknown. The d_cosim model has `delay=300p`, which stands for the clock to Q of the synthesised flops. Every dac_bridge has `out_low=0`, `out_high={vdd}`, `out_undef={vdd/2}` and 100 ps edges, and drives a sky130_fd_sc_hd__buf_2, which is the real driver of each core input and macro pin. Note that the bridges draw no current, so each net into the sequencer carries an estimated 5 fF.
 
-Note also that d_cosim reports an output that stays unknown as 0, because it only forwards changes. An unknown in the RTL is therefore invisible in ngspice, and the reset test in Icarus is what covers it. In benches/seq_cosim.sp the core is a stand-in of kit cells: five edfxtp address registers clocked with CEN, and gates that give every word and bit of CQ a distinct value, so that a swapped port order shows as response errors (reversing the CQ list gave 128 errors in one run).
+Note also that d_cosim reports an output that stays unknown as 0, because it only forwards changes. An unknown in the RTL is therefore invisible in ngspice, and the reset test in Icarus is what covers it. In benches/seq_cosim.sp the core is a stand-in of kit cells: five edfxtp address registers clocked with CEN, and gates that give every word and bit of CQ a distinct value, so that a swapped port order shows as response errors (reversing the CQ list gave 128 errors in one design run before commit e91c2c6, which added this note: the RTL in d_cosim, the stand-in's kit cells from the kit's SPICE netlists).

@@ -10,4 +10,4 @@ Reads now go out on the falling edge through a second register stage, half a cyc
 
 ## Latch that borrowed time
 
-With the latch fed from the retimed CEN, its data arrived just after the latch opened on the falling edge, so every path through it borrowed time and the stock flow's setup slack at both corners read 0.0000 ns (the flow's own run, `signoff sim signoff/eismark.toml flow --corner tt`). The latch now takes `done ? EN : read_enable`, which settles after the rising edge while the latch is still closed. The same flow run then gave 3.07 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast one, with no violation.
+With the latch fed from the retimed CEN, its data arrived just after the latch opened on the falling edge, so every path through it borrowed time and the stock flow's setup slack at both corners read 0.0000 ns (the flow's own run, `signoff sim signoff/eismark.toml flow --corner tt`, a design run before commit f51ebb4, which added this note; the routed sequencer with its extracted parasitics). The latch now takes `done ? EN : read_enable`, which settles after the rising edge while the latch is still closed. The same flow run then gave 3.07 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast one, with no violation.
